@@ -1,0 +1,32 @@
+* Brecyl supply power over two conversions after a settling one
+.option method=gear reltol=1e-3
+
+.param tclk = {(1+3*slow)/5.5e6}
+.param tfirst = {2*tclk}
+.param vcm = 0.55
+.param trim = 32
+
+vdd vdd 0 {vdd}
+.include benches/periphery.inc
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
+
+* A mid-scale input level that exercises every DAC setting
+vinp inp_src 0 {vcm + 0.1234}
+vinn inn_src 0 {vcm - 0.1234}
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+* Conversions start at the second rising edge after reset
+.csparam tstart = {tfirst + 12*tclk}
+.csparam tstop = {tfirst + 34*tclk}
+.csparam vsupply = {vdd}
+
+.control
+set num_threads=1
+save i(vdd)
+tran 1n $&tstop
+meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop
+let supply_mw = -supply_current * vsupply * 1000
+echo "supply_mw = $&supply_mw"
+.endc
+.end

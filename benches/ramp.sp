@@ -1,0 +1,62 @@
+* Brecyl 16-step ramp, converter core with its logic
+.option method=gear reltol=1e-3
+
+.param tclk = {(1+3*slow)/5.5e6}
+.param tfirst = {2*tclk}
+.param vcm = 0.55
+.param trim = 32
+
+* Sampling instant of conversion m, and its input level (half an LSB off the code edges)
+.func tsample(m) {tfirst + (1 + 11*m)*tclk}
+.func level(m) {(2*m - 15)/16*0.5 + 0.5/1024}
+
+vdd vdd 0 {vdd}
+.include benches/periphery.inc
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
+
+* Differential ramp, each level held from just after the previous sampling instant
+vinp inp_src 0 pwl(0 {vcm + level(0)/2}
++ {tsample(0) + 2*tclk} {vcm + level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm + level(1)/2}
++ {tsample(1) + 2*tclk} {vcm + level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm + level(2)/2}
++ {tsample(2) + 2*tclk} {vcm + level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm + level(3)/2}
++ {tsample(3) + 2*tclk} {vcm + level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm + level(4)/2}
++ {tsample(4) + 2*tclk} {vcm + level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm + level(5)/2}
++ {tsample(5) + 2*tclk} {vcm + level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm + level(6)/2}
++ {tsample(6) + 2*tclk} {vcm + level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm + level(7)/2}
++ {tsample(7) + 2*tclk} {vcm + level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm + level(8)/2}
++ {tsample(8) + 2*tclk} {vcm + level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm + level(9)/2}
++ {tsample(9) + 2*tclk} {vcm + level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm + level(10)/2}
++ {tsample(10) + 2*tclk} {vcm + level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm + level(11)/2}
++ {tsample(11) + 2*tclk} {vcm + level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm + level(12)/2}
++ {tsample(12) + 2*tclk} {vcm + level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm + level(13)/2}
++ {tsample(13) + 2*tclk} {vcm + level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm + level(14)/2}
++ {tsample(14) + 2*tclk} {vcm + level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm + level(15)/2})
+vinn inn_src 0 pwl(0 {vcm - level(0)/2}
++ {tsample(0) + 2*tclk} {vcm - level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm - level(1)/2}
++ {tsample(1) + 2*tclk} {vcm - level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm - level(2)/2}
++ {tsample(2) + 2*tclk} {vcm - level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm - level(3)/2}
++ {tsample(3) + 2*tclk} {vcm - level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm - level(4)/2}
++ {tsample(4) + 2*tclk} {vcm - level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm - level(5)/2}
++ {tsample(5) + 2*tclk} {vcm - level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm - level(6)/2}
++ {tsample(6) + 2*tclk} {vcm - level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm - level(7)/2}
++ {tsample(7) + 2*tclk} {vcm - level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm - level(8)/2}
++ {tsample(8) + 2*tclk} {vcm - level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm - level(9)/2}
++ {tsample(9) + 2*tclk} {vcm - level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm - level(10)/2}
++ {tsample(10) + 2*tclk} {vcm - level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm - level(11)/2}
++ {tsample(11) + 2*tclk} {vcm - level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm - level(12)/2}
++ {tsample(12) + 2*tclk} {vcm - level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm - level(13)/2}
++ {tsample(13) + 2*tclk} {vcm - level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm - level(14)/2}
++ {tsample(14) + 2*tclk} {vcm - level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm - level(15)/2})
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+.csparam tstop = {tsample(15) + 11*tclk + 20n}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n $&tstop
+wrdata codes.dat v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.endc
+.end

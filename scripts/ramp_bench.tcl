@@ -1,0 +1,19 @@
+# Ramp bench: 16 levels across full scale through the converter core and its logic
+
+set here [file dirname [info script]]
+source [file join $here spice_run.tcl]
+source [file join $here ramp_codes.tcl]
+
+set vvp [file join $spice::root build brecyl_logic.vvp]
+if {![file exists $vvp]} {
+    error "$vvp is missing: run make first"
+}
+
+set dir [spice::env SIGNOFF_DIR]
+set header [spice::read_file [spice::env SIGNOFF_HEADER]]
+spice::run $dir ramp [spice::deck benches/ramp.sp $header [spice::env SIGNOFF_NETLIST]]
+
+set codes [ramp::read_codes [file join $dir codes.dat] 16 [spice::env SIGNOFF_VDD]]
+spice::write_file [file join $dir codes.txt] "[join $codes \n]\n"
+puts "codes: $codes"
+puts "min_step_codes = [ramp::min_step $codes]"

@@ -1,0 +1,167 @@
+# Output codes of a converter ramp from an ngspice wrdata file
+
+package provide ramp 1.0
+
+namespace eval ::ramp {
+    namespace export read_codes min_step
+}
+
+# Column index of a signal, written as v(name) or as a bare name
+proc ::ramp::ColumnOf {names signal path} {
+    set index [lsearch -exact -nocase $names "v($signal)"]
+    if {$index < 0} {
+        set index [lsearch -exact -nocase $names $signal]
+    }
+    if {$index < 0} {
+        error "$path: header has no column $signal"
+    }
+    return $index
+}
+
+# Time at which a column crosses a level between two rows
+proc ::ramp::Crossing {previous row column level} {
+    set t0 [lindex $previous 0]
+    set t1 [lindex $row 0]
+    set v0 [lindex $previous $column]
+    set v1 [lindex $row $column]
+    return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
+# Values of some columns at a time, linear between rows. The time must lie
+# between the rows at indices first and last.
+proc ::ramp::ValuesAt {rows columns time first last} {
+    while {$last - $first > 1} {
+        set middle [expr {($first + $last) / 2}]
+        if {[lindex $rows $middle 0] <= $time} {
+            set first $middle
+        } else {
+            set last $middle
+        }
+    }
+    set before [lindex $rows $first]
+    set after [lindex $rows $last]
+    set t0 [lindex $before 0]
+    set t1 [lindex $after 0]
+    set fraction [expr {$t1 > $t0 ? ($time - $t0) / ($t1 - $t0) : 0.0}]
+    set values {}
+    foreach column $columns {
+        set v0 [lindex $before $column]
+        set v1 [lindex $after $column]
+        lappend values [expr {$v0 + $fraction * ($v1 - $v0)}]
+    }
+    return $values
+}
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames and returns
+# the DOUT code sampled in the middle of every VALID-high interval. An
+# interval cut by the start or end of the file is not counted.
+proc ::ramp::read_codes {path expected vdd} {
+    if {![string is integer -strict $expected] || $expected < 0} {
+        error "expected count must be a whole number, not \"$expected\""
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply must be a positive number, not \"$vdd\""
+    }
+    if {![file readable $path]} {
+        error "$path: no such file or not readable"
+    }
+
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    # header
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "$path: file is empty"
+    }
+    if {[string tolower [lindex $names 0]] ne "time"} {
+        error "$path: first line must be a header starting with time, found \"[lindex $names 0]\""
+    }
+    set valid_column [ColumnOf $names valid $path]
+    set bit_columns {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend bit_columns [ColumnOf $names dout$bit $path]
+    }
+
+    # rows
+    set width [llength $names]
+    set rows {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 0} {
+            continue
+        }
+        if {[llength $values] != $width} {
+            error "$path:$line_number: [llength $values] columns, header has $width"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path:$line_number: \"$value\" is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows of data"
+    }
+
+    # VALID-high intervals
+    set level [expr {$vdd / 2.0}]
+    set intervals {}
+    set previous [lindex $rows 0]
+    set high [expr {[lindex $previous $valid_column] > $level}]
+    set start {}
+    set index 0
+    foreach row [lrange $rows 1 end] {
+        incr index
+        set now [expr {[lindex $row $valid_column] > $level}]
+        if {$now && !$high} {
+            set start [Crossing $previous $row $valid_column $level]
+            set start_index [expr {$index - 1}]
+        } elseif {!$now && $high && $start ne ""} {
+            lappend intervals [list $start [Crossing $previous $row $valid_column $level] \
+                $start_index $index]
+        }
+        set high $now
+        set previous $row
+    }
+
+    # codes at mid-interval
+    set codes {}
+    foreach interval $intervals {
+        lassign $interval start stop first last
+        set middle [expr {($start + $stop) / 2.0}]
+        set code 0
+        set weight 1
+        foreach value [ValuesAt $rows $bit_columns $middle $first $last] {
+            if {$value > $level} {
+                incr code $weight
+            }
+            set weight [expr {2 * $weight}]
+        }
+        lappend codes $code
+    }
+
+    if {[llength $codes] != $expected} {
+        error "$path: found [llength $codes] codes, expected $expected"
+    }
+    return $codes
+}
+
+# Least difference between consecutive codes, negative where the codes fall
+proc ::ramp::min_step {codes} {
+    if {[llength $codes] < 2} {
+        error "need at least two codes for a step, got [llength $codes]"
+    }
+    set least {}
+    foreach previous [lrange $codes 0 end-1] code [lrange $codes 1 end] {
+        set step [expr {$code - $previous}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+        }
+    }
+    return $least
+}

@@ -1,0 +1,107 @@
+# Deck assembly and ngspice runs for the command benches
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Header at the production trim conditions: typical process, 27 C, 1.2 V, fast mode.
+# The mismatch sections and the seed stay, so the search sees the same sample as the corner.
+proc spice::typical_header {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.lib\s} $line]} {
+            regsub -nocase {\m(mos|res|cap|hbt|dio)_(ss|ff|sf|fs|tt|wcs|bcs|typ)(_mismatch)?\M} $line {\1_@\3} line
+            set line [string map {mos_@ mos_tt res_@ res_typ cap_@ cap_typ hbt_@ hbt_typ dio_@ dio_tt} $line]
+        } elseif {[regexp -nocase {^\.temp\s} $line]} {
+            set line ".temp 27"
+        } elseif {[regexp -nocase {^\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=1.2"
+        } elseif {[regexp -nocase {^\.param\s+slow\s*=} $line]} {
+            set line ".param slow=0"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+proc spice::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spice::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A deck from a bench body: its title line, then the header, the leaf cells and the rest of the
+# body, which includes the levels above itself. $ROOT in the body becomes the project root.
+proc spice::deck {body_path header_text netlist_path {extra {}}} {
+    variable root
+    set body [split [string map [list \$ROOT $root] [read_file [file join $root $body_path]]] \n]
+    set lines [list [lindex $body 0] $header_text ".include $netlist_path"]
+    foreach line $extra {
+        lappend lines $line
+    }
+    return [join [concat $lines [lrange $body 1 end]] \n]
+}
+
+proc spice::spiceinit {dir} {
+    variable root
+    set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set numdgt=10" "setcs sourcepath = ( \$sourcepath '$root' )"]
+    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        set path [file join $kit $model]
+        if {![file exists $path]} {
+            error "kit model $path is missing"
+        }
+        lappend lines "osdi $path"
+    }
+    write_file [file join $dir .spiceinit] "[join $lines \n]\n"
+}
+
+# Runs one deck in dir and returns its log; any ngspice error or a non-zero exit fails.
+proc spice::run {dir name deck} {
+    spiceinit $dir
+    set deck_path [file join $dir $name.sp]
+    set log_path [file join $dir $name.log]
+    write_file $deck_path $deck
+    set here [pwd]
+    cd $dir
+    set status [catch {exec -ignorestderr ngspice -b $deck_path >& $log_path} message]
+    cd $here
+    set log [read_file $log_path]
+    if {$status} {
+        error "ngspice failed on $deck_path: $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|no such vector|meas.*failed} $line]} {
+            error "ngspice reported '$line' in $log_path"
+        }
+    }
+    return $log
+}
+
+# Values printed by the deck as "name = number"
+proc spice::figure {log name} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $line -> value]} {
+            set found $value
+        }
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        error "figure $name missing or not a number in the ngspice log"
+    }
+    return $found
+}
