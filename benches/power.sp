@@ -3,7 +3,7 @@
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
-.param vcm = 0.55
+.param vcm_level = 0.55
 .param trim = 32
 
 vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
 * A mid-scale input level that exercises every DAC setting
-vinp inp_src 0 {vcm + 0.1234}
-vinn inn_src 0 {vcm - 0.1234}
+vinp inp_src 0 {vcm_level + 0.1234}
+vinn inn_src 0 {vcm_level - 0.1234}
 rinp inp_src inp 500
 rinn inn_src inn 500
 

@@ -3,7 +3,7 @@
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
-.param vcm = 0.55
+.param vcm_level = 0.55
 .param trim = 32
 
 * Sampling instant of conversion m, and its input level (half an LSB off the code edges)
@@ -15,38 +15,38 @@ vdd vdd 0 {vdd}
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
 * Differential ramp, each level held from just after the previous sampling instant
-vinp inp_src 0 pwl(0 {vcm + level(0)/2}
-+ {tsample(0) + 2*tclk} {vcm + level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm + level(1)/2}
-+ {tsample(1) + 2*tclk} {vcm + level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm + level(2)/2}
-+ {tsample(2) + 2*tclk} {vcm + level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm + level(3)/2}
-+ {tsample(3) + 2*tclk} {vcm + level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm + level(4)/2}
-+ {tsample(4) + 2*tclk} {vcm + level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm + level(5)/2}
-+ {tsample(5) + 2*tclk} {vcm + level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm + level(6)/2}
-+ {tsample(6) + 2*tclk} {vcm + level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm + level(7)/2}
-+ {tsample(7) + 2*tclk} {vcm + level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm + level(8)/2}
-+ {tsample(8) + 2*tclk} {vcm + level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm + level(9)/2}
-+ {tsample(9) + 2*tclk} {vcm + level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm + level(10)/2}
-+ {tsample(10) + 2*tclk} {vcm + level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm + level(11)/2}
-+ {tsample(11) + 2*tclk} {vcm + level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm + level(12)/2}
-+ {tsample(12) + 2*tclk} {vcm + level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm + level(13)/2}
-+ {tsample(13) + 2*tclk} {vcm + level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm + level(14)/2}
-+ {tsample(14) + 2*tclk} {vcm + level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm + level(15)/2})
-vinn inn_src 0 pwl(0 {vcm - level(0)/2}
-+ {tsample(0) + 2*tclk} {vcm - level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm - level(1)/2}
-+ {tsample(1) + 2*tclk} {vcm - level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm - level(2)/2}
-+ {tsample(2) + 2*tclk} {vcm - level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm - level(3)/2}
-+ {tsample(3) + 2*tclk} {vcm - level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm - level(4)/2}
-+ {tsample(4) + 2*tclk} {vcm - level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm - level(5)/2}
-+ {tsample(5) + 2*tclk} {vcm - level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm - level(6)/2}
-+ {tsample(6) + 2*tclk} {vcm - level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm - level(7)/2}
-+ {tsample(7) + 2*tclk} {vcm - level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm - level(8)/2}
-+ {tsample(8) + 2*tclk} {vcm - level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm - level(9)/2}
-+ {tsample(9) + 2*tclk} {vcm - level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm - level(10)/2}
-+ {tsample(10) + 2*tclk} {vcm - level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm - level(11)/2}
-+ {tsample(11) + 2*tclk} {vcm - level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm - level(12)/2}
-+ {tsample(12) + 2*tclk} {vcm - level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm - level(13)/2}
-+ {tsample(13) + 2*tclk} {vcm - level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm - level(14)/2}
-+ {tsample(14) + 2*tclk} {vcm - level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm - level(15)/2})
+vinp inp_src 0 pwl(0 {vcm_level + level(0)/2}
++ {tsample(0) + 2*tclk} {vcm_level + level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm_level + level(1)/2}
++ {tsample(1) + 2*tclk} {vcm_level + level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm_level + level(2)/2}
++ {tsample(2) + 2*tclk} {vcm_level + level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm_level + level(3)/2}
++ {tsample(3) + 2*tclk} {vcm_level + level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm_level + level(4)/2}
++ {tsample(4) + 2*tclk} {vcm_level + level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm_level + level(5)/2}
++ {tsample(5) + 2*tclk} {vcm_level + level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm_level + level(6)/2}
++ {tsample(6) + 2*tclk} {vcm_level + level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm_level + level(7)/2}
++ {tsample(7) + 2*tclk} {vcm_level + level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm_level + level(8)/2}
++ {tsample(8) + 2*tclk} {vcm_level + level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm_level + level(9)/2}
++ {tsample(9) + 2*tclk} {vcm_level + level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm_level + level(10)/2}
++ {tsample(10) + 2*tclk} {vcm_level + level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm_level + level(11)/2}
++ {tsample(11) + 2*tclk} {vcm_level + level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm_level + level(12)/2}
++ {tsample(12) + 2*tclk} {vcm_level + level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm_level + level(13)/2}
++ {tsample(13) + 2*tclk} {vcm_level + level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm_level + level(14)/2}
++ {tsample(14) + 2*tclk} {vcm_level + level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm_level + level(15)/2})
+vinn inn_src 0 pwl(0 {vcm_level - level(0)/2}
++ {tsample(0) + 2*tclk} {vcm_level - level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm_level - level(1)/2}
++ {tsample(1) + 2*tclk} {vcm_level - level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm_level - level(2)/2}
++ {tsample(2) + 2*tclk} {vcm_level - level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm_level - level(3)/2}
++ {tsample(3) + 2*tclk} {vcm_level - level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm_level - level(4)/2}
++ {tsample(4) + 2*tclk} {vcm_level - level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm_level - level(5)/2}
++ {tsample(5) + 2*tclk} {vcm_level - level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm_level - level(6)/2}
++ {tsample(6) + 2*tclk} {vcm_level - level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm_level - level(7)/2}
++ {tsample(7) + 2*tclk} {vcm_level - level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm_level - level(8)/2}
++ {tsample(8) + 2*tclk} {vcm_level - level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm_level - level(9)/2}
++ {tsample(9) + 2*tclk} {vcm_level - level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm_level - level(10)/2}
++ {tsample(10) + 2*tclk} {vcm_level - level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm_level - level(11)/2}
++ {tsample(11) + 2*tclk} {vcm_level - level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm_level - level(12)/2}
++ {tsample(12) + 2*tclk} {vcm_level - level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm_level - level(13)/2}
++ {tsample(13) + 2*tclk} {vcm_level - level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm_level - level(14)/2}
++ {tsample(14) + 2*tclk} {vcm_level - level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm_level - level(15)/2})
 rinp inp_src inp 500
 rinn inn_src inn 500
 

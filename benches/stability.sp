@@ -28,6 +28,7 @@ xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
 * resistors let junction and gate leakage move these nodes by tenths of a volt, and
 * 10 Mohm is still far above the cap impedance at the crossover frequencies.
 vcmc_set cmc_set 0 0.3
+.nodeset v(outp_a)=0.55 v(outn_a)=0.55 v(outp_h)=0.55 v(outn_h)=0.55 v(outp_t)=0.55 v(outn_t)=0.55
 
 * amplify: C1 across, C2 to the DAC level (vcm), 60 fF top-plate parasitic,
 * 50 fF wiring and 20 fF comparator on each output
@@ -108,6 +109,13 @@ let stop = cmc_medium + 0.5m
 set start = "$&start"
 set stop = "$&stop"
 dc vcmc_set $start $stop 10u
+let ocm = (v(outp_a) + v(outn_a))/2
+meas dc cmc_fine when ocm=0.55
+let start = cmc_fine - 20u
+let stop = cmc_fine + 20u
+set start = "$&start"
+set stop = "$&stop"
+dc vcmc_set $start $stop 0.2u
 let ocm = (v(outp_a) + v(outn_a))/2
 meas dc cmc_fine when ocm=0.55
 set cmc_fine = "$&cmc_fine"

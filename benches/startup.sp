@@ -3,7 +3,7 @@
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
-.param vcm = 0.55
+.param vcm_level = 0.55
 .param trim = 32
 .param tramp = 1u
 
@@ -12,8 +12,8 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
-vinp inp_src 0 {vcm + 0.1234}
-vinn inn_src 0 {vcm - 0.1234}
+vinp inp_src 0 {vcm_level + 0.1234}
+vinn inn_src 0 {vcm_level - 0.1234}
 rinp inp_src inp 500
 rinn inn_src inn 500
 

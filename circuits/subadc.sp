@@ -30,11 +30,11 @@ xcl vinp vinn tap3 tap5 clk l lb vdd vss comparator
 * reference decoupling
 * Each reference pin gets about as much capacitance as the C1 bottom plate on the signal side.
 * The kickback then lands alike on both pairs of a four-input comparator and cancels.
-xdtp5 vss tap5 vss vss sg13_lv_nmos w=8u l=8u            ; MOS capacitor, about 1 pF
-xdtp3 vss tap3 vss vss sg13_lv_nmos w=8u l=8u
+xdtp5 vss tap5 vss vss sg13_lv_nmos w=6u l=6u            ; MOS capacitor
+xdtp3 vss tap3 vss vss sg13_lv_nmos w=6u l=6u
 xdtm vss tapm vss vss sg13_lv_nmos w=6u l=6u             ; only switched in for the last bit
-xdrph vss refph vss vss sg13_lv_nmos w=8u l=8u
-xdrnh vss refnh vss vss sg13_lv_nmos w=8u l=8u
+xdrph vss refph vss vss sg13_lv_nmos w=6u l=6u
+xdrnh vss refnh vss vss sg13_lv_nmos w=6u l=6u
 
 * wire loads
 cw1 tap5 vss 5f
