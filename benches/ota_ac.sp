@@ -29,7 +29,7 @@ rcm cmc_src cmc 1k
 .nodeset v(outp)=0.55 v(outn)=0.55 v(cmc)=0.35
 
 * amplify load per side: C1 in series with C2 and the top-plate parasitic,
-* then 50 fF wiring, 20 fF comparator and 150 fF of CMFB caps
+* then 50 fF wiring, 20 fF comparator and a 150 fF allowance for the CMFB caps
 xc1p outp tpp cap_cmim w=23.04u l=23.04u
 xc2p tpp 0 cap_cmim w=23.89u l=23.89u
 xclp outp 0 cap_cmim w=12.06u l=12.06u

@@ -111,11 +111,11 @@ set stop = "$&stop"
 dc vcmc_set $start $stop 10u
 let ocm = (v(outp_a) + v(outn_a))/2
 meas dc cmc_fine when ocm=0.55
-let start = cmc_fine - 20u
-let stop = cmc_fine + 20u
+let start = cmc_fine - 100u
+let stop = cmc_fine + 100u
 set start = "$&start"
 set stop = "$&stop"
-dc vcmc_set $start $stop 0.2u
+dc vcmc_set $start $stop 1u
 let ocm = (v(outp_a) + v(outn_a))/2
 meas dc cmc_fine when ocm=0.55
 set cmc_fine = "$&cmc_fine"

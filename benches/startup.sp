@@ -37,8 +37,8 @@ while k < 3
 end
 let settled = 3
 let k = 2
-while k >= 0
-  if abs(samples[k] - samples[2]) <= 0.01
+while k ge 0
+  if abs(samples[k] - samples[2]) le 0.01
     let settled = k + 1
   else
     break

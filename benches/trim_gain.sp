@@ -199,7 +199,7 @@ meas tran l1 find v(l) at=$&thold1
 meas tran h2 find v(h) at=$&thold2
 meas tran l2 find v(l) at=$&thold2
 let gain = (amp1 - amp2) / (hold1 - hold2)
-let digits_zero = (h1 < half) * (l1 > half) * (h2 < half) * (l2 > half)
+let digits_zero = (h1 lt half) * (l1 gt half) * (h2 lt half) * (l2 gt half)
 echo "gain = $&gain"
 echo "digits_zero = $&digits_zero"
 .endc

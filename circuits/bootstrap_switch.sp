@@ -7,7 +7,7 @@ xmsw a g b vss sg13_lv_nmos w={wsw} l=0.13u          ; minimum length for the lo
 
 * boost capacitor, about 15 fF per um of switch width
 * Ten times the gate load keeps the boosted Vgs near 0.9 vdd after charge sharing.
-xcb top bot cap_cmim w={cside} l={cside}
+xcb top bot cap_cmim w={cside} l={cside}            ; 150 fF at the default width
 
 * recharge while off
 xmrst bot onb vss vss sg13_lv_nmos w=4u l=0.13u      ; resets bot ahead of g, so top never lags far above g
