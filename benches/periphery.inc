@@ -40,10 +40,7 @@ rtrim5 trim5_src trim5 1k
 xadc vdd 0 inp inn vrefp vrefn vcm iref clk slowin trk zsel h l t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 + t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
 + t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
-+ t59 t60 t61 t62 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17
-+ tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 tb32 tb33 tb34 tb35 tb36
-+ tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55
-+ tb56 tb57 tb58 tb59 tb60 tb61 tb62 adc_core
++ t59 t60 t61 t62 adc_core
 
 * Logic in Icarus through d_cosim, its model in the deck
 * One threshold: a gap between in_low and in_high gives X on every clock edge, which the logic counts twice.
@@ -55,20 +52,11 @@ abridge_in [clk rst_n h l trim0 trim1 trim2 trim3 trim4 trim5] [dclk drst_n dh d
 alogic [dclk drst_n dh dl dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33
 + d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57
-+ d58 d59 d60 d61 d62 d63 d64 d65 d66 d67 d68 d69 d70 d71 d72 d73 d74 d75 d76 d77 d78 d79 d80 d81
-+ d82 d83 d84 d85 d86 d87 d88 d89 d90 d91 d92 d93 d94 d95 d96 d97 d98 d99 d100 d101 d102 d103 d104
-+ d105 d106 d107 d108 d109 d110 d111 d112 d113 d114 d115 d116 d117 d118 d119 d120 d121 d122 d123
-+ d124 d125 d126 d127 d128 d129 d130 d131 d132 d133 d134 d135 d136 d137 d138] logic
++ d58 d59 d60 d61 d62 d63 d64 d65 d66 d67 d68 d69 d70 d71 d72 d73 d74 d75] logic
 abridge_out [d0 d1 d12 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47
 + d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 d64 d65 d66 d67 d68 d69 d70 d71
-+ d72 d73 d74 d75 d76 d77 d78 d79 d80 d81 d82 d83 d84 d85 d86 d87 d88 d89 d90 d91 d92 d93 d94 d95
-+ d96 d97 d98 d99 d100 d101 d102 d103 d104 d105 d106 d107 d108 d109 d110 d111 d112 d113 d114 d115
-+ d116 d117 d118 d119 d120 d121 d122 d123 d124 d125 d126 d127 d128 d129 d130 d131 d132 d133 d134
-+ d135 d136 d137 d138 ] [trk zsel valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26
++ d72 d73 d74 d75] [trk zsel valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 t0
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26
 + t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50
-+ t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11
-+ tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30
-+ tb31 tb32 tb33 tb34 tb35 tb36 tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49
-+ tb50 tb51 tb52 tb53 tb54 tb55 tb56 tb57 tb58 tb59 tb60 tb61 tb62 ] to_core
++ t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62] to_core

@@ -14,49 +14,50 @@ vdd vdd 0 {vdd}
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
-* Differential ramp, each level held from just after the previous sampling instant
+* Differential ramp: conversion 0 settles the loop from its operating point, and conversion
+* m + 1 takes level m, which is applied two cycles after the sampling instant before it
 vinp inp_src 0 pwl(0 {vcm_level + level(0)/2}
-+ {tsample(0) + 2*tclk} {vcm_level + level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm_level + level(1)/2}
-+ {tsample(1) + 2*tclk} {vcm_level + level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm_level + level(2)/2}
-+ {tsample(2) + 2*tclk} {vcm_level + level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm_level + level(3)/2}
-+ {tsample(3) + 2*tclk} {vcm_level + level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm_level + level(4)/2}
-+ {tsample(4) + 2*tclk} {vcm_level + level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm_level + level(5)/2}
-+ {tsample(5) + 2*tclk} {vcm_level + level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm_level + level(6)/2}
-+ {tsample(6) + 2*tclk} {vcm_level + level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm_level + level(7)/2}
-+ {tsample(7) + 2*tclk} {vcm_level + level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm_level + level(8)/2}
-+ {tsample(8) + 2*tclk} {vcm_level + level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm_level + level(9)/2}
-+ {tsample(9) + 2*tclk} {vcm_level + level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm_level + level(10)/2}
-+ {tsample(10) + 2*tclk} {vcm_level + level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm_level + level(11)/2}
-+ {tsample(11) + 2*tclk} {vcm_level + level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm_level + level(12)/2}
-+ {tsample(12) + 2*tclk} {vcm_level + level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm_level + level(13)/2}
-+ {tsample(13) + 2*tclk} {vcm_level + level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm_level + level(14)/2}
-+ {tsample(14) + 2*tclk} {vcm_level + level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm_level + level(15)/2})
++ {tsample(1) + 2*tclk} {vcm_level + level(0)/2} {tsample(1) + 2*tclk + 1n} {vcm_level + level(1)/2}
++ {tsample(2) + 2*tclk} {vcm_level + level(1)/2} {tsample(2) + 2*tclk + 1n} {vcm_level + level(2)/2}
++ {tsample(3) + 2*tclk} {vcm_level + level(2)/2} {tsample(3) + 2*tclk + 1n} {vcm_level + level(3)/2}
++ {tsample(4) + 2*tclk} {vcm_level + level(3)/2} {tsample(4) + 2*tclk + 1n} {vcm_level + level(4)/2}
++ {tsample(5) + 2*tclk} {vcm_level + level(4)/2} {tsample(5) + 2*tclk + 1n} {vcm_level + level(5)/2}
++ {tsample(6) + 2*tclk} {vcm_level + level(5)/2} {tsample(6) + 2*tclk + 1n} {vcm_level + level(6)/2}
++ {tsample(7) + 2*tclk} {vcm_level + level(6)/2} {tsample(7) + 2*tclk + 1n} {vcm_level + level(7)/2}
++ {tsample(8) + 2*tclk} {vcm_level + level(7)/2} {tsample(8) + 2*tclk + 1n} {vcm_level + level(8)/2}
++ {tsample(9) + 2*tclk} {vcm_level + level(8)/2} {tsample(9) + 2*tclk + 1n} {vcm_level + level(9)/2}
++ {tsample(10) + 2*tclk} {vcm_level + level(9)/2} {tsample(10) + 2*tclk + 1n} {vcm_level + level(10)/2}
++ {tsample(11) + 2*tclk} {vcm_level + level(10)/2} {tsample(11) + 2*tclk + 1n} {vcm_level + level(11)/2}
++ {tsample(12) + 2*tclk} {vcm_level + level(11)/2} {tsample(12) + 2*tclk + 1n} {vcm_level + level(12)/2}
++ {tsample(13) + 2*tclk} {vcm_level + level(12)/2} {tsample(13) + 2*tclk + 1n} {vcm_level + level(13)/2}
++ {tsample(14) + 2*tclk} {vcm_level + level(13)/2} {tsample(14) + 2*tclk + 1n} {vcm_level + level(14)/2}
++ {tsample(15) + 2*tclk} {vcm_level + level(14)/2} {tsample(15) + 2*tclk + 1n} {vcm_level + level(15)/2})
 vinn inn_src 0 pwl(0 {vcm_level - level(0)/2}
-+ {tsample(0) + 2*tclk} {vcm_level - level(0)/2} {tsample(0) + 2*tclk + 1n} {vcm_level - level(1)/2}
-+ {tsample(1) + 2*tclk} {vcm_level - level(1)/2} {tsample(1) + 2*tclk + 1n} {vcm_level - level(2)/2}
-+ {tsample(2) + 2*tclk} {vcm_level - level(2)/2} {tsample(2) + 2*tclk + 1n} {vcm_level - level(3)/2}
-+ {tsample(3) + 2*tclk} {vcm_level - level(3)/2} {tsample(3) + 2*tclk + 1n} {vcm_level - level(4)/2}
-+ {tsample(4) + 2*tclk} {vcm_level - level(4)/2} {tsample(4) + 2*tclk + 1n} {vcm_level - level(5)/2}
-+ {tsample(5) + 2*tclk} {vcm_level - level(5)/2} {tsample(5) + 2*tclk + 1n} {vcm_level - level(6)/2}
-+ {tsample(6) + 2*tclk} {vcm_level - level(6)/2} {tsample(6) + 2*tclk + 1n} {vcm_level - level(7)/2}
-+ {tsample(7) + 2*tclk} {vcm_level - level(7)/2} {tsample(7) + 2*tclk + 1n} {vcm_level - level(8)/2}
-+ {tsample(8) + 2*tclk} {vcm_level - level(8)/2} {tsample(8) + 2*tclk + 1n} {vcm_level - level(9)/2}
-+ {tsample(9) + 2*tclk} {vcm_level - level(9)/2} {tsample(9) + 2*tclk + 1n} {vcm_level - level(10)/2}
-+ {tsample(10) + 2*tclk} {vcm_level - level(10)/2} {tsample(10) + 2*tclk + 1n} {vcm_level - level(11)/2}
-+ {tsample(11) + 2*tclk} {vcm_level - level(11)/2} {tsample(11) + 2*tclk + 1n} {vcm_level - level(12)/2}
-+ {tsample(12) + 2*tclk} {vcm_level - level(12)/2} {tsample(12) + 2*tclk + 1n} {vcm_level - level(13)/2}
-+ {tsample(13) + 2*tclk} {vcm_level - level(13)/2} {tsample(13) + 2*tclk + 1n} {vcm_level - level(14)/2}
-+ {tsample(14) + 2*tclk} {vcm_level - level(14)/2} {tsample(14) + 2*tclk + 1n} {vcm_level - level(15)/2})
++ {tsample(1) + 2*tclk} {vcm_level - level(0)/2} {tsample(1) + 2*tclk + 1n} {vcm_level - level(1)/2}
++ {tsample(2) + 2*tclk} {vcm_level - level(1)/2} {tsample(2) + 2*tclk + 1n} {vcm_level - level(2)/2}
++ {tsample(3) + 2*tclk} {vcm_level - level(2)/2} {tsample(3) + 2*tclk + 1n} {vcm_level - level(3)/2}
++ {tsample(4) + 2*tclk} {vcm_level - level(3)/2} {tsample(4) + 2*tclk + 1n} {vcm_level - level(4)/2}
++ {tsample(5) + 2*tclk} {vcm_level - level(4)/2} {tsample(5) + 2*tclk + 1n} {vcm_level - level(5)/2}
++ {tsample(6) + 2*tclk} {vcm_level - level(5)/2} {tsample(6) + 2*tclk + 1n} {vcm_level - level(6)/2}
++ {tsample(7) + 2*tclk} {vcm_level - level(6)/2} {tsample(7) + 2*tclk + 1n} {vcm_level - level(7)/2}
++ {tsample(8) + 2*tclk} {vcm_level - level(7)/2} {tsample(8) + 2*tclk + 1n} {vcm_level - level(8)/2}
++ {tsample(9) + 2*tclk} {vcm_level - level(8)/2} {tsample(9) + 2*tclk + 1n} {vcm_level - level(9)/2}
++ {tsample(10) + 2*tclk} {vcm_level - level(9)/2} {tsample(10) + 2*tclk + 1n} {vcm_level - level(10)/2}
++ {tsample(11) + 2*tclk} {vcm_level - level(10)/2} {tsample(11) + 2*tclk + 1n} {vcm_level - level(11)/2}
++ {tsample(12) + 2*tclk} {vcm_level - level(11)/2} {tsample(12) + 2*tclk + 1n} {vcm_level - level(12)/2}
++ {tsample(13) + 2*tclk} {vcm_level - level(12)/2} {tsample(13) + 2*tclk + 1n} {vcm_level - level(13)/2}
++ {tsample(14) + 2*tclk} {vcm_level - level(13)/2} {tsample(14) + 2*tclk + 1n} {vcm_level - level(14)/2}
++ {tsample(15) + 2*tclk} {vcm_level - level(14)/2} {tsample(15) + 2*tclk + 1n} {vcm_level - level(15)/2})
 rinp inp_src inp 500
 rinn inn_src inn 500
 
-.csparam tstop = {tsample(15) + 11*tclk + 20n}
+.csparam tstop = {tsample(16) + 11*tclk + 20n}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop
+tran 2n $&tstop
 wrdata codes.dat v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

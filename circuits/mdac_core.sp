@@ -1,16 +1,13 @@
 * Brecyl MDAC core: OTA, CMFB, both capacitor halves and their switches
-.subckt mdac_core vdd vss b1p b1n outp outn tpp tpn cmc vtop vrefp vrefn vcm vbn vbnc vbp vbpc
+.subckt mdac_core vdd vss b1p b1n outp outn tpp tpn cmc vtop vrefp vrefn vcm vbn vfold vbp vbpc
 + vcmref slow slowb trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb ph1 ph1b
 + ph2 ph2b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8
-+ tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27
-+ tb28 tb29 tb30 tb31 tb32 tb33 tb34 tb35 tb36 tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46
-+ tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55 tb56 tb57 tb58 tb59 tb60 tb61 tb62
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
 
 * Amplifier
 * The p-side top plate feeds the OTA's inverting input for outp, so C1p closes a negative loop.
-xota tpn tpp outp outn cmc vbn vbnc vbp vbpc slow slowb vdd vss ota
+xota tpn tpp outp outn cmc vbn vfold vbp vbpc slow slowb vdd vss ota
 xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * Capacitor halves
@@ -18,17 +15,11 @@ xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd vss cmfb
 xhalfp vdd vss tpp b1p b2p vtop vrefp vrefn trke t2r t2tp dpb dm t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 + t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
 + t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
-+ t59 t60 t61 t62 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17
-+ tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 tb32 tb33 tb34 tb35 tb36
-+ tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55
-+ tb56 tb57 tb58 tb59 tb60 tb61 tb62 mdac
++ t59 t60 t61 t62 mdac
 xhalfn vdd vss tpn b1n b2n vtop vrefp vrefn trke t2r t2tp dmb dp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 + t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
 + t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
-+ t59 t60 t61 t62 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17
-+ tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 tb32 tb33 tb34 tb35 tb36
-+ tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55
-+ tb56 tb57 tb58 tb59 tb60 tb61 tb62 mdac
++ t59 t60 t61 t62 mdac
 
 * Output-side switches, bootstrapped from the driven side
 xswb1p outp b1p conv convb vdd vss bootstrap_switch

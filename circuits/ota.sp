@@ -40,7 +40,7 @@ xcm_n_sw    foldn cmcsw vss vss sg13_lv_nmos w=10u l=1u ng=2 m=3  $ matches xcm_
 * NMOS cascode gain boosters, one a side, holding each fold node on vfold.
 * The NMOS side alone is boosted because its intrinsic gain (gm/gds 20 to 30)
 * limits A0, while the PMOS side has over five times that.
-xbt_p_on  bt_p vbp   vdd vdd sg13_lv_pmos w=10u l=2u      $ long, about 1.5 uA a finger
+xbt_p_on  bt_p vbp   vdd vdd sg13_lv_pmos w=10u l=2u      $ long, about 2 uA a finger
 xbt_p_sw  bt_p vbpsw vdd vdd sg13_lv_pmos w=10u l=2u m=3  $ three quarters, off when slow
 xbr_p  mir_p vfold bt_p vdd sg13_lv_pmos w=20u l=2u ng=2  $ weak inversion for gm, Vsg leaves 0.2 V across xbo_p
 xbo_p  gatep foldp bt_p vdd sg13_lv_pmos w=20u l=2u ng=2  $ matches xbr_p

@@ -2,20 +2,18 @@
 `timescale 1ps / 1ps
 
 // The ngspice Icarus shim passes at most 32 bits per port and hangs on a
-// wider one, so dout is split into five ports. Every range is ascending
+// wider one, so dout is split into three ports. Every range is ascending
 // because the shim maps the first node of a port to its left index, which
-// makes the instance lists read din0..din9 and dout0..dout138 in order.
+// makes the instance lists read din0..din9 and dout0..dout75 in order.
 module brecyl_cosim (
-    input  logic [0:9]     din,
-    output logic [0:31]    dout_a,
-    output logic [32:63]   dout_b,
-    output logic [64:95]   dout_c,
-    output logic [96:127]  dout_d,
-    output logic [128:138] dout_e
+    input  logic [0:9]   din,
+    output logic [0:31]  dout_a,
+    output logic [32:63] dout_b,
+    output logic [64:75] dout_c
 );
 
-    logic [138:0] dout;
-    logic [62:0]  therm;
+    logic [75:0] dout;
+    logic [62:0] therm;
 
     brecyl_logic logic_core (
         .clk   (din[0]),
@@ -30,19 +28,16 @@ module brecyl_cosim (
         .therm (therm)
     );
 
-    assign dout[75:13]  = therm;
-    assign dout[138:76] = ~therm;
+    assign dout[75:13] = therm;
 
     // slices in ascending order
     always_comb begin
         for (int i = 0; i < 32; i++) begin
             dout_a[i]      = dout[i];
             dout_b[32 + i] = dout[32 + i];
-            dout_c[64 + i] = dout[64 + i];
-            dout_d[96 + i] = dout[96 + i];
         end
-        for (int i = 128; i <= 138; i++)
-            dout_e[i] = dout[i];
+        for (int i = 64; i <= 75; i++)
+            dout_c[i] = dout[i];
     end
 
 endmodule

@@ -13,7 +13,8 @@ set dir [spice::env SIGNOFF_DIR]
 set header [spice::read_file [spice::env SIGNOFF_HEADER]]
 spice::run $dir ramp [spice::deck benches/ramp.sp $header [spice::env SIGNOFF_NETLIST]]
 
-set codes [ramp::read_codes [file join $dir codes.dat] 16 [spice::env SIGNOFF_VDD]]
+# The first conversion only settles the loop, so its code is dropped
+set codes [lrange [ramp::read_codes [file join $dir codes.dat] 17 [spice::env SIGNOFF_VDD]] 1 end]
 spice::write_file [file join $dir codes.txt] "[join $codes \n]\n"
 puts "codes: $codes"
 puts "min_step_codes = [ramp::min_step $codes]"

@@ -35,7 +35,7 @@ for {set k 0} {$k < 63} {incr k} {
     set length [expr {round($length / $grid_um) * $grid_um}]
     lappend lines [format "xce%d nb e%d cap_cmim w=%.3fu l=%.3fu mm_ok=1" $k $k $width_um $length]
     lappend lines [format "xmsel%d e%d t%d tp vss sg13_lv_nmos w=0.3u l=0.13u" $k $k $k]
-    lappend lines [format "xmoff%d e%d tb%d vtop vss sg13_lv_nmos w=0.3u l=0.13u" $k $k $k]
+    lappend lines [format "xmoff%d e%d t%d vrefp vdd sg13_lv_pmos w=0.3u l=0.13u" $k $k $k]
 }
 
 set path [file join [file dirname [info script]] .. circuits mdac.sp]

@@ -6,20 +6,17 @@ module brecyl_logic_check;
     localparam int Period = 181818;
     localparam int Conversions = 300;
 
-    logic [0:9]     din;
-    logic [0:31]    dout_a;
-    logic [32:63]   dout_b;
-    logic [64:95]   dout_c;
-    logic [96:127]  dout_d;
-    logic [128:138] dout_e;
-    logic [138:0]   dout;
+    logic [0:9]   din;
+    logic [0:31]  dout_a;
+    logic [32:63] dout_b;
+    logic [64:75] dout_c;
+    logic [75:0]  dout;
 
-    brecyl_cosim dut (.din, .dout_a, .dout_b, .dout_c, .dout_d, .dout_e);
+    brecyl_cosim dut (.din, .dout_a, .dout_b, .dout_c);
 
     always_comb
-        for (int i = 0; i <= 138; i++)
-            dout[i] = (i < 32) ? dout_a[i] : (i < 64) ? dout_b[i] : (i < 96) ? dout_c[i]
-                    : (i < 128) ? dout_d[i] : dout_e[i];
+        for (int i = 0; i <= 75; i++)
+            dout[i] = (i < 32) ? dout_a[i] : (i < 64) ? dout_b[i] : dout_c[i];
 
     wire       trk   = dout[0];
     wire       zsel  = dout[1];
@@ -126,7 +123,6 @@ module brecyl_logic_check;
             #1000;
             for (int i = 0; i < 63; i++) begin
                 check($sformatf("therm[%0d] at trim %0d", i, trim), dout[13 + i], trim > i);
-                check($sformatf("therm_n[%0d] at trim %0d", i, trim), dout[76 + i], trim <= i);
             end
         end
     endtask
