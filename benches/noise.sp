@@ -39,7 +39,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * Input through its source resistance
-vin in_src 0 0.55
+vin in_src 0 dc 0.55 ac 1
 rinp in_src inp 500
 rinn in_src inn 500
 

@@ -1,12 +1,16 @@
 * Brecyl supply power over two conversions after a settling one
-.option method=gear reltol=1e-3
+* Loose truncation and charge control: the figures are codes and averages, and the
+* clock generator's staggered edges would otherwise take most of the time points.
+.option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
 .param vcm_level = 0.55
 .param trim = 32
 
-vdd vdd 0 {vdd}
+* The core supply comes up in 50 ns and the run starts from zero charge. The latches of the
+* clock generator and comparators have no preferred state, so an operating point is not searched.
+vdd vdd 0 pwl(0 0 50n {vdd})
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
@@ -18,13 +22,15 @@ rinn inn_src inn 500
 
 * Conversions start at the second rising edge after reset
 .csparam tstart = {tfirst + 12*tclk}
+* Print step, and so the largest time step, scales with the clock
+.csparam tstep = {tclk/100}
 .csparam tstop = {tfirst + 34*tclk}
 .csparam vsupply = {vdd}
 
 .control
 set num_threads=1
 save i(vdd)
-tran 1n $&tstop
+tran $&tstep $&tstop uic
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop
 let supply_mw = -supply_current * vsupply * 1000
 echo "supply_mw = $&supply_mw"

@@ -1,5 +1,7 @@
 * Brecyl 16-step ramp, converter core with its logic
-.option method=gear reltol=1e-3
+* Loose truncation and charge control: the figures are codes and averages, and the
+* clock generator's staggered edges would otherwise take most of the time points.
+.option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -10,7 +12,9 @@
 .func tsample(m) {tfirst + (1 + 11*m)*tclk}
 .func level(m) {(2*m - 15)/16*0.5 + 0.5/1024}
 
-vdd vdd 0 {vdd}
+* The core supply comes up in 50 ns and the run starts from zero charge. The latches of the
+* clock generator and comparators have no preferred state, so an operating point is not searched.
+vdd vdd 0 pwl(0 0 50n {vdd})
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
@@ -51,13 +55,15 @@ vinn inn_src 0 pwl(0 {vcm_level - level(0)/2}
 rinp inp_src inp 500
 rinn inn_src inn 500
 
+* Print step, and so the largest time step, scales with the clock
+.csparam tstep = {tclk/100}
 .csparam tstop = {tsample(16) + 11*tclk + 20n}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n $&tstop
+tran $&tstep $&tstop uic
 wrdata codes.dat v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -1,5 +1,7 @@
 * Brecyl start-up: supply ramp in 1 us with the clock running
-.option method=gear reltol=1e-3
+* Loose truncation and charge control: the figures are codes and averages, and the
+* clock generator's staggered edges would otherwise take most of the time points.
+.option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -20,12 +22,14 @@ rinn inn_src inn 500
 * Output common mode sampled once a conversion, at the same phase of each
 .csparam tconv = {11*tclk}
 .csparam tramp_end = {tramp}
+* Print step, and so the largest time step, scales with the clock
+.csparam tstep = {tclk/100}
 .csparam tstop = {tramp + 3*11*tclk + 2n}
 
 .control
 set num_threads=1
 save v(xadc.outp) v(xadc.outn)
-tran 1n $&tstop
+tran $&tstep $&tstop uic
 let outcm = (v(xadc.outp) + v(xadc.outn)) / 2
 let samples = vector(3)
 let k = 0

@@ -1,6 +1,6 @@
 * Brecyl residue gain of every trim code, MDAC core held in amplify with dk = -1
 .include circuits/mdac_core.sp
-.param code = 32
+.param code = 0
 * Floating top plates and bridge nodes need a DC path for the operating point
 .option rshunt=1e12
 
@@ -119,6 +119,9 @@ xswinp vin b1p lo hi vdd 0 bootstrap_switch
 xswinn vin b1n lo hi vdd 0 bootstrap_switch
 xsub b1p b1n vrefp vrefn lo lo hs hsb ls lsb vdd 0 subadc
 
+* Trim lines go high one at a time from code 0, so no code needs a new parse
+.csparam vhigh = {vdd}
+
 .control
 set num_threads=1
 
@@ -138,8 +141,10 @@ setplot const
 let gains = vector(64)
 let k = 0
 while k < 64
-  alterparam code = $&k
-  reset
+  if k > 0
+    let line = k - 1
+    alter vt$&line dc = $&vhigh
+  end
   ac lin 1 10k 10k
   let gains[k] = 1 + mag(v(outp, outn)) / mag(v(vrefn))
   let k = k + 1
@@ -149,6 +154,7 @@ echo "ac_gain_32 = $&g32"
 
 * A plot of its own, so the 64 gains are written as rows and not against the one-point ac scale
 setplot new
+let code = vector(64)
 let gain = const.gains
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 * Brecyl residue gain at one trim code, MDAC core on two samples of opposite sign
 .include circuits/mdac_core.sp
-.option method=gear reltol=1e-4
+.option reltol=3e-4 itl4=40
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -25,11 +25,11 @@ rslow slow_src slowin 1k
 vclk clk_src 0 pulse({vdd} 0 {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
 
-* Three conversions sampled at edges 1, 4 and 7, two tracking cycles apart
+* Three conversions sampled at edges 1, 3 and 5, one tracking cycle apart
 * The first only settles the loop from its operating point and is not measured.
 vtrk trk_src 0 pwl(0 0 {edge(1) + 0.5n} 0 {edge(1) + 0.7n} {vdd}
-+ {edge(2) + 0.5n} {vdd} {edge(2) + 0.7n} 0 {edge(4) + 0.5n} 0 {edge(4) + 0.7n} {vdd}
-+ {edge(5) + 0.5n} {vdd} {edge(5) + 0.7n} 0 {edge(7) + 0.5n} 0 {edge(7) + 0.7n} {vdd})
++ {edge(2) + 0.5n} {vdd} {edge(2) + 0.7n} 0 {edge(3) + 0.5n} 0 {edge(3) + 0.7n} {vdd}
++ {edge(4) + 0.5n} {vdd} {edge(4) + 0.7n} 0 {edge(5) + 0.5n} 0 {edge(5) + 0.7n} {vdd})
 xtrkdrv trk trk_src vddb 0 sg13g2_inv_2
 
 * dk = 0 in every cycle, set by the bench so that comparator offsets cannot move it
@@ -39,8 +39,8 @@ rh h_src h 1k
 rl l_src l 1k
 
 * +vin for the first two samples, -vin for the third
-vinp inp_src 0 pwl(0 {0.55 + vin/2} {edge(5) + 2n} {0.55 + vin/2} {edge(5) + 3n} {0.55 - vin/2})
-vinn inn_src 0 pwl(0 {0.55 - vin/2} {edge(5) + 2n} {0.55 - vin/2} {edge(5) + 3n} {0.55 + vin/2})
+vinp inp_src 0 pwl(0 {0.55 + vin/2} {edge(4) + 2n} {0.55 + vin/2} {edge(4) + 3n} {0.55 - vin/2})
+vinn inn_src 0 pwl(0 {0.55 - vin/2} {edge(4) + 2n} {0.55 - vin/2} {edge(4) + 3n} {0.55 + vin/2})
 rinp inp_src inp 500
 rinn inn_src inn 500
 
@@ -112,6 +112,8 @@ vt62 t62 0 {code > 62 ? vdd : 0}
 * Bias, phases and core, loaded by the input switches and the sub-ADC as in the converter
 vzsel zsel 0 0
 xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
+* The latches of the clock generator have no preferred state: start them in tracking
+.nodeset v(trke)=1.2 v(trksw)=1.2 v(conv)=0
 xclock clk trk h l slowin trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb
 + ph1 ph1b ph2 ph2b compclk slow slowb vdd 0 clockgen
 xswinp inp b1p trksw trkswb vdd 0 bootstrap_switch
@@ -124,16 +126,17 @@ xcore vdd 0 b1p b1n outp outn tpp tpn cmc vrefn vrefp vrefn vcm vbn vfold vbp vb
 + t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 mdac_core
 
 * End of phase 1 (hold) and of phase 2 (amplify) of the two measured conversions
-.csparam tstop = {edge(8) + 2n}
-.csparam thold1 = {edge(4) + tclk/2 - 2n}
-.csparam tamp1 = {edge(5) - 1n}
-.csparam thold2 = {edge(7) + tclk/2 - 2n}
-.csparam tamp2 = {edge(8) - 1n}
+.csparam tstep = {tclk/100}
+.csparam tstop = {edge(6) + 2n}
+.csparam thold1 = {edge(3) + tclk/2 - 2n}
+.csparam tamp1 = {edge(4) - 1n}
+.csparam thold2 = {edge(5) + tclk/2 - 2n}
+.csparam tamp2 = {edge(6) - 1n}
 
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n $&tstop
+tran $&tstep $&tstop
 let out = v(outp) - v(outn)
 meas tran hold1 find out at=$&thold1
 meas tran amp1 find out at=$&tamp1

@@ -13,17 +13,18 @@ proc spice::env {name} {
 
 # Header at the production trim conditions: typical process, 27 C, 1.2 V, fast mode.
 # The mismatch sections and the seed stay, so the search sees the same sample as the corner.
+# Lines already at those conditions are kept as they are, so a typical header maps to itself.
 proc spice::typical_header {text} {
     set out {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.lib\s} $line]} {
             regsub -nocase {\m(mos|res|cap|hbt|dio)_(ss|ff|sf|fs|tt|wcs|bcs|typ)(_mismatch)?\M} $line {\1_@\3} line
             set line [string map {mos_@ mos_tt res_@ res_typ cap_@ cap_typ hbt_@ hbt_typ dio_@ dio_tt} $line]
-        } elseif {[regexp -nocase {^\.temp\s} $line]} {
+        } elseif {[regexp -nocase {^\.temp\s+(\S+)} $line -> value] && $value != 27} {
             set line ".temp 27"
-        } elseif {[regexp -nocase {^\.param\s+vdd\s*=} $line]} {
+        } elseif {[regexp -nocase {^\.param\s+vdd\s*=\s*(\S+)} $line -> value] && $value != 1.2} {
             set line ".param vdd=1.2"
-        } elseif {[regexp -nocase {^\.param\s+slow\s*=} $line]} {
+        } elseif {[regexp -nocase {^\.param\s+slow\s*=\s*(\S+)} $line -> value] && $value != 0} {
             set line ".param slow=0"
         }
         lappend out $line
