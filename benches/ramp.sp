@@ -1,6 +1,6 @@
 * Brecyl 16-step ramp, converter core with its logic
-* Loose truncation and charge control: the figures are codes and averages, and the
-* clock generator's staggered edges would otherwise take most of the time points.
+* Loose truncation and charge control: the figure is a code step of 64 codes, and the clock
+* generator's staggered edges would otherwise take most of the time points.
 .option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}

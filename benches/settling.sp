@@ -7,11 +7,13 @@
 .param stretch = 1
 .param digit = -1
 
-* Sampling at the third rising edge, then phase 1 and a phase 2 stretched by the factor
-.param tsample = {tfirst + 2*tclk}
+* Sampling at the sixth rising edge, then phase 1 and a phase 2 stretched by the factor
+.param tsample = {tfirst + 5*tclk}
 .param tend = {tsample + tclk/2 + stretch*tclk/2}
 
-vdd vdd 0 {vdd}
+* The core supply comes up in 50 ns and the run starts from zero charge, because the latches of
+* the clock generator have no preferred state for an operating point. Tracking lasts five cycles.
+vdd vdd 0 pwl(0 0 50n {vdd})
 vddb vddb 0 {vdd}
 vrp vrefp_src 0 0.8
 vrn vrefn_src 0 0.3
@@ -28,6 +30,12 @@ vclk clk_src 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 0.2n} 0
 + {tfirst + tclk/2} 0 {tfirst + tclk/2 + 0.2n} {vdd}
 + {tfirst + tclk} {vdd} {tfirst + tclk + 0.2n} 0
 + {tfirst + 1.5*tclk} 0 {tfirst + 1.5*tclk + 0.2n} {vdd}
++ {tfirst + 2*tclk} {vdd} {tfirst + 2*tclk + 0.2n} 0
++ {tfirst + 2.5*tclk} 0 {tfirst + 2.5*tclk + 0.2n} {vdd}
++ {tfirst + 3*tclk} {vdd} {tfirst + 3*tclk + 0.2n} 0
++ {tfirst + 3.5*tclk} 0 {tfirst + 3.5*tclk + 0.2n} {vdd}
++ {tfirst + 4*tclk} {vdd} {tfirst + 4*tclk + 0.2n} 0
++ {tfirst + 4.5*tclk} 0 {tfirst + 4.5*tclk + 0.2n} {vdd}
 + {tsample} {vdd} {tsample + 0.2n} 0
 + {tsample + tclk/2} 0 {tsample + tclk/2 + 0.2n} {vdd}
 + {tend} {vdd} {tend + 0.2n} 0)
@@ -116,8 +124,6 @@ vt62 t62 0 0
 * Bias, phases and core, loaded by the input switches and the sub-ADC as in the converter
 vzsel zsel 0 0
 xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
-* The latches of the clock generator have no preferred state: start them in tracking
-.nodeset v(trke)=1.2 v(trksw)=1.2 v(conv)=0
 xclock clk trk h l slowin trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb
 + ph1 ph1b ph2 ph2b compclk slow slowb vdd 0 clockgen
 xswinp inp b1p trksw trkswb vdd 0 bootstrap_switch
@@ -143,14 +149,14 @@ save v(outp) v(outn)
 * The circuit is symmetric, so the step to +Vref stands for both signs.
 alterparam stretch = 1
 reset
-tran $&tstep $&tstop1
+tran $&tstep $&tstop1 uic
 let out = v(outp) - v(outn)
 meas tran normal find out at=$&tfinal1
 set normal_value = "$&normal"
 
 alterparam stretch = 10
 reset
-tran $&tstep $&tstop10
+tran $&tstep $&tstop10 uic
 let out = v(outp) - v(outn)
 meas tran long find out at=$&tfinal10
 let error_uv = abs($normal_value - long) * 1e6

@@ -1,6 +1,6 @@
 * Brecyl start-up: supply ramp in 1 us with the clock running
-* Loose truncation and charge control: the figures are codes and averages, and the
-* clock generator's staggered edges would otherwise take most of the time points.
+* Loose truncation and charge control: the figure is a 10 mV band, and the clock generator's
+* staggered edges would otherwise take most of the time points.
 .option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}

@@ -10,7 +10,9 @@
 * Rising clock edge n
 .func edge(n) {tfirst + n*tclk}
 
-vdd vdd 0 {vdd}
+* The core supply comes up in 50 ns and the run starts from zero charge, because the latches of
+* the clock generator have no preferred state for an operating point.
+vdd vdd 0 pwl(0 0 50n {vdd})
 vddb vddb 0 {vdd}
 vrp vrefp_src 0 0.8
 vrn vrefn_src 0 0.3
@@ -25,11 +27,11 @@ rslow slow_src slowin 1k
 vclk clk_src 0 pulse({vdd} 0 {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
 
-* Three conversions sampled at edges 1, 3 and 5, one tracking cycle apart
-* The first only settles the loop from its operating point and is not measured.
-vtrk trk_src 0 pwl(0 0 {edge(1) + 0.5n} 0 {edge(1) + 0.7n} {vdd}
-+ {edge(2) + 0.5n} {vdd} {edge(2) + 0.7n} 0 {edge(3) + 0.5n} 0 {edge(3) + 0.7n} {vdd}
-+ {edge(4) + 0.5n} {vdd} {edge(4) + 0.7n} 0 {edge(5) + 0.5n} 0 {edge(5) + 0.7n} {vdd})
+* Three conversions sampled at edges 2, 4 and 6, one tracking cycle apart
+* The first only settles the loop after power-up and is not measured.
+vtrk trk_src 0 pwl(0 0 {edge(2) + 0.5n} 0 {edge(2) + 0.7n} {vdd}
++ {edge(3) + 0.5n} {vdd} {edge(3) + 0.7n} 0 {edge(4) + 0.5n} 0 {edge(4) + 0.7n} {vdd}
++ {edge(5) + 0.5n} {vdd} {edge(5) + 0.7n} 0 {edge(6) + 0.5n} 0 {edge(6) + 0.7n} {vdd})
 xtrkdrv trk trk_src vddb 0 sg13g2_inv_2
 
 * dk = 0 in every cycle, set by the bench so that comparator offsets cannot move it
@@ -39,8 +41,8 @@ rh h_src h 1k
 rl l_src l 1k
 
 * +vin for the first two samples, -vin for the third
-vinp inp_src 0 pwl(0 {0.55 + vin/2} {edge(4) + 2n} {0.55 + vin/2} {edge(4) + 3n} {0.55 - vin/2})
-vinn inn_src 0 pwl(0 {0.55 - vin/2} {edge(4) + 2n} {0.55 - vin/2} {edge(4) + 3n} {0.55 + vin/2})
+vinp inp_src 0 pwl(0 {0.55 + vin/2} {edge(5) + 2n} {0.55 + vin/2} {edge(5) + 3n} {0.55 - vin/2})
+vinn inn_src 0 pwl(0 {0.55 - vin/2} {edge(5) + 2n} {0.55 - vin/2} {edge(5) + 3n} {0.55 + vin/2})
 rinp inp_src inp 500
 rinn inn_src inn 500
 
@@ -112,8 +114,6 @@ vt62 t62 0 {code > 62 ? vdd : 0}
 * Bias, phases and core, loaded by the input switches and the sub-ADC as in the converter
 vzsel zsel 0 0
 xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
-* The latches of the clock generator have no preferred state: start them in tracking
-.nodeset v(trke)=1.2 v(trksw)=1.2 v(conv)=0
 xclock clk trk h l slowin trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb
 + ph1 ph1b ph2 ph2b compclk slow slowb vdd 0 clockgen
 xswinp inp b1p trksw trkswb vdd 0 bootstrap_switch
@@ -127,16 +127,16 @@ xcore vdd 0 b1p b1n outp outn tpp tpn cmc vrefn vrefp vrefn vcm vbn vfold vbp vb
 
 * End of phase 1 (hold) and of phase 2 (amplify) of the two measured conversions
 .csparam tstep = {tclk/100}
-.csparam tstop = {edge(6) + 2n}
-.csparam thold1 = {edge(3) + tclk/2 - 2n}
-.csparam tamp1 = {edge(4) - 1n}
-.csparam thold2 = {edge(5) + tclk/2 - 2n}
-.csparam tamp2 = {edge(6) - 1n}
+.csparam tstop = {edge(7) + 2n}
+.csparam thold1 = {edge(4) + tclk/2 - 2n}
+.csparam tamp1 = {edge(5) - 1n}
+.csparam thold2 = {edge(6) + tclk/2 - 2n}
+.csparam tamp2 = {edge(7) - 1n}
 
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran $&tstep $&tstop
+tran $&tstep $&tstop uic
 let out = v(outp) - v(outn)
 meas tran hold1 find out at=$&thold1
 meas tran amp1 find out at=$&tamp1
