@@ -16,18 +16,44 @@ proc spice::env {name} {
 # Lines already at those conditions are kept as they are, so a typical header maps to itself.
 proc spice::typical_header {text} {
     set out {}
+    set seen {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.lib\s} $line]} {
+            if {[regexp -nocase {\mmos_} $line]} {
+                lappend seen mos
+            }
             regsub -nocase {\m(mos|res|cap|hbt|dio)_(ss|ff|sf|fs|tt|wcs|bcs|typ)(_mismatch)?\M} $line {\1_@\3} line
             set line [string map {mos_@ mos_tt res_@ res_typ cap_@ cap_typ hbt_@ hbt_typ dio_@ dio_tt} $line]
-        } elseif {[regexp -nocase {^\.temp\s+(\S+)} $line -> value] && $value != 27} {
-            set line ".temp 27"
-        } elseif {[regexp -nocase {^\.param\s+vdd\s*=\s*(\S+)} $line -> value] && $value != 1.2} {
-            set line ".param vdd=1.2"
-        } elseif {[regexp -nocase {^\.param\s+slow\s*=\s*(\S+)} $line -> value] && $value != 0} {
-            set line ".param slow=0"
+        } elseif {[regexp -nocase {^\.temp\s+(\S+)} $line -> value]} {
+            lappend seen temp
+            if {![string is double -strict $value]} {
+                error "header: temperature \"$value\" is not a number"
+            }
+            if {$value != 27} {
+                set line ".temp 27"
+            }
+        } elseif {[regexp -nocase {^\.param\s+vdd\s*=\s*(\S+)} $line -> value]} {
+            lappend seen vdd
+            if {![string is double -strict $value]} {
+                error "header: vdd \"$value\" is not a number"
+            }
+            if {$value != 1.2} {
+                set line ".param vdd=1.2"
+            }
+        } elseif {[regexp -nocase {^\.param\s+slow\s*=\s*(\S+)} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "header: slow \"$value\" is not a number"
+            }
+            if {$value != 0} {
+                set line ".param slow=0"
+            }
         }
         lappend out $line
+    }
+    foreach needed {mos temp vdd} {
+        if {$needed ni $seen} {
+            error "header has no $needed line"
+        }
     }
     return [join $out \n]
 }

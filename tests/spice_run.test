@@ -1,0 +1,51 @@
+# Tests of the header rewrite in scripts/spice_run.tcl
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts spice_run.tcl]
+set cases [file join $here cases]
+
+proc header {name} {
+    spice::read_file [file join $::cases $name]
+}
+
+test header-corner-to-typical {a slow, cold, low-supply corner in slow mode maps to the trim conditions} -body {
+    set lines [split [spice::typical_header [header header_slow_cold.spice]] \n]
+    list [lindex $lines 1] [lindex $lines 3] [lindex $lines 4] [lindex $lines 6] \
+        [lindex $lines 8] [lindex $lines 9] [lindex $lines 10]
+} -result {{.lib /kit/models/cornerMOSlv.lib mos_tt} {.lib /kit/models/cornerRES.lib res_typ} {.lib /kit/models/cornerCAP.lib cap_typ} {.lib /kit/models/cornerDIO.lib dio_tt} {.temp 27} {.param vdd=1.2} {.param slow=0}}
+
+test header-keeps-seed {the seed line, and with it the mismatch sample, is kept} -body {
+    lsearch -inline [split [spice::typical_header [header header_slow_cold.spice]] \n] .option*
+} -result {.option seed=1}
+
+test header-mismatch-kept {a mismatch sample keeps its mismatch sections} -body {
+    lindex [split [spice::typical_header [header header_typ_sample.spice]] \n] 1
+} -result {.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch}
+
+test header-typical-unchanged {a header already at the trim conditions maps to itself} -body {
+    set text [header header_typ_sample.spice]
+    expr {[spice::typical_header $text] eq $text}
+} -result 1
+
+test header-fast-mode-swapped {slow mode at typical becomes fast mode, and nothing else moves} -body {
+    set text [string map {slow=0.0 slow=1.0} [header header_typ_sample.spice]]
+    set mapped [spice::typical_header $text]
+    list [lindex [split [string trim $mapped] \n] end] [expr {[string map {slow=0 slow=0.0} $mapped] eq [header header_typ_sample.spice]}]
+} -result {{.param slow=0} 1}
+
+test header-missing-temp {a header without a temperature fails} -body {
+    spice::typical_header [string map {".temp 27" ""} [header header_typ_sample.spice]]
+} -returnCodes error -result {header has no temp line}
+
+test header-garbled-vdd {a supply that is not a number fails} -body {
+    spice::typical_header [string map {vdd=1.2 vdd=one} [header header_typ_sample.spice]]
+} -returnCodes error -result {header: vdd "one" is not a number}
+
+test header-missing-file {a missing header file fails} -body {
+    header no_such_header.spice
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
