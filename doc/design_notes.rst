@@ -81,3 +81,21 @@ local truncation control then takes about 1,800 time points a microsecond. The c
 ``chgtol=1e-13``, ``reltol=2e-3``), which halves the time points, while the residue-gain and
 settling benches keep tight tolerances because their figures are differences of a few hundred
 microvolts.
+
+Ramp runs that stop early
+-------------------------
+
+With trapezoidal integration and the loose truncation and charge tolerances, four of the eight
+ramp runs of the first full sign-off stopped with "timestep too small": fast and slow_cold in
+slow mode within the first 20 ns of the supply ramp, typical in slow mode at 18 us and slow in
+fast mode at 8 us. The same start-up passed with gear integration at those settings, in a short
+trial at fast in slow mode. The ramp row is open until the runs complete at every corner.
+
+Code errors of 32 to 96 codes
+-----------------------------
+
+The ramp at typical is monotonic, but levels 12 and 15 convert 32 and 8 codes high, and at the
+fast corner levels 2 and 3 both convert to 256, 96 codes above level 2. An error of 32 codes or
+more is a digit decision that the redundancy did not absorb, so one residue left the plus or minus
+Vref range or one DAC level was wrong in that cycle. The cause has not been found yet. The
+real-number model and its agreement row will locate it.

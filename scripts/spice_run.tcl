@@ -15,6 +15,12 @@ proc spice::env {name} {
 # The mismatch sections and the seed stay, so the search sees the same sample as the corner.
 # Lines already at those conditions are kept as they are, so a typical header maps to itself.
 proc spice::typical_header {text} {
+    # name, header line pattern, trim value and the line that states it
+    set conditions {
+        temp {^\.temp\s+(\S+)} 27 ".temp 27"
+        vdd {^\.param\s+vdd\s*=\s*(\S+)} 1.2 ".param vdd=1.2"
+        slow {^\.param\s+slow\s*=\s*(\S+)} 0 ".param slow=0"
+    }
     set out {}
     set seen {}
     foreach line [split $text \n] {
@@ -24,28 +30,16 @@ proc spice::typical_header {text} {
             }
             regsub -nocase {\m(mos|res|cap|hbt|dio)_(ss|ff|sf|fs|tt|wcs|bcs|typ)(_mismatch)?\M} $line {\1_@\3} line
             set line [string map {mos_@ mos_tt res_@ res_typ cap_@ cap_typ hbt_@ hbt_typ dio_@ dio_tt} $line]
-        } elseif {[regexp -nocase {^\.temp\s+(\S+)} $line -> value]} {
-            lappend seen temp
-            if {![string is double -strict $value]} {
-                error "header: temperature \"$value\" is not a number"
-            }
-            if {$value != 27} {
-                set line ".temp 27"
-            }
-        } elseif {[regexp -nocase {^\.param\s+vdd\s*=\s*(\S+)} $line -> value]} {
-            lappend seen vdd
-            if {![string is double -strict $value]} {
-                error "header: vdd \"$value\" is not a number"
-            }
-            if {$value != 1.2} {
-                set line ".param vdd=1.2"
-            }
-        } elseif {[regexp -nocase {^\.param\s+slow\s*=\s*(\S+)} $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "header: slow \"$value\" is not a number"
-            }
-            if {$value != 0} {
-                set line ".param slow=0"
+        }
+        foreach {name pattern trim_value trim_line} $conditions {
+            if {[regexp -nocase $pattern $line -> value]} {
+                lappend seen $name
+                if {![string is double -strict $value]} {
+                    error "header: $name \"$value\" is not a number"
+                }
+                if {$value != $trim_value} {
+                    set line $trim_line
+                }
             }
         }
         lappend out $line

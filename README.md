@@ -44,7 +44,42 @@ benches through ngspice's d_cosim and Icarus.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), in the sign-off run
+`signoff run signoff/brecyl.toml` of 2026-12-20 that `.ci/run` makes. The corners are typical
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
+-40 C), each in both modes, with six fixed-seed mismatch samples where a row asks for them.
+Open rows are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| ramp_typ, least code step, typical | at least 1 code | 32 codes | typ, fast mode | met |
+| ramp, least code step, every corner | at least 1 code | 0 codes at fast, five runs stopped early | fast, fast mode | open |
+| gain_untrimmed | at most 1 % | 0.100 % | slow, fast mode | met |
+| gain_trimmed_typ | at most 0.06 % | 0.029 % | typ, slow mode | met |
+| gain_trimmed | at most 0.15 % | 0.100 % | slow, fast mode | met |
+| gain_trimmed_mismatch | at most 0.06 % | 0.0385 % | typ sample 1, slow mode | met |
+| trim_span | at least 1.5 % | 1.517 % | fast, fast mode | met |
+| trim_step | at most 0.05 % | 0.112 % | slow_cold, fast mode | open |
+| trim_step_mismatch | at most 0.05 % | 0.0502 % | typ sample 1 | open |
+| settling | at most 244 uV | 1281 uV | slow, fast mode | open |
+| ota_phase_margin | at least 60 deg | 67.5 deg | fast, fast mode | met |
+| cmfb_phase_margin | at least 60 deg | 52.5 deg | slow_cold, fast mode | open |
+| startup | at most 1 conversion | 1 | every corner | met |
+| noise (estimate from .noise, 125 C) | at most 250 uV | 876 uV | fast, fast mode | open |
+| power_fast | at most 1.2 mW | 0.374 mW | typ | met |
+| power_slow | at most 0.4 mW | 0.093 mW | typ | met |
+| power_slow_stretch | at most 0.25 mW | 0.093 mW | typ | met (stretch) |
+| model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
+| logic_bench, logic_reset, flow rows | | | | not built |
+
+At typical in fast mode the ramp converts to 31, 95, 160, 224, 287, 351, 416, 480, 544, 608,
+672, 735, 832, 864, 929 and 1000, against 32 + 64 j. Levels 12 and 15 are 32 and 8 codes high
+(see the design notes). The trim search picks code 32 at 27 C typical in every run but one
+mismatch sample, which takes 33.
+
+The converter core has about 700 transistors: the two capacitor halves with their 252 trim
+switches (264), nine bootstrapped switches (99), the clock generator (176 in kit cells), the
+sub-ADC (65), the OTA (38), the CMFB (32) and the bias (22).
 
 ## Use
 
