@@ -123,12 +123,12 @@ vt60 t60 0 0
 vt61 t61 0 0
 vt62 t62 0 0
 
-xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
+xbias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd 0 bias
 xswinp inp b1p trksw trkswb vdd 0 bootstrap_switch
 xswinn inn b1n trksw trkswb vdd 0 bootstrap_switch
 xsub b1p b1n vrefp vrefn lo lo hs hsb ls lsb vdd 0 subadc
 * dp, dm low, CMFB parked in phase 2
-xcore vdd 0 b1p b1n outp outn tpp tpn cmc vtop vrefp vrefn vcm vbn vfold vbp vbpc vcmref slow slowb
+xcore vdd 0 b1p b1n outp outn tpp tpn tpp tpn cmc cmc cm1 cm1 vtop vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcm1 slow slowb
 + trke trksw trkswb conv convb t2r t2tp b2o b2ob lo hi lo hi dz dzb lo hi hi lo t0 t1 t2 t3 t4 t5
 + t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54

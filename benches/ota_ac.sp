@@ -12,7 +12,7 @@ vslowb slowb_src 0 {(1-slow)*vdd}
 rslow slow_src slow 100
 rslowb slowb_src slowb 100
 
-xbias iref slow slowb vbn vfold vbp vbpc vcmref vddb 0 bias
+xbias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vddb 0 bias
 xota inp inn outp outn cmc vbn vfold vbp vbpc slow slowb vdda 0 ota
 
 * differential input around the top-plate level

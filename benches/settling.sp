@@ -123,13 +123,13 @@ vt62 t62 0 0
 
 * Bias, phases and core, loaded by the input switches and the sub-ADC as in the converter
 vzsel zsel 0 0
-xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
+xbias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd 0 bias
 xclock clk trk h l slowin trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb
 + ph1 ph1b ph2 ph2b compclk slow slowb vdd 0 clockgen
 xswinp inp b1p trksw trkswb vdd 0 bootstrap_switch
 xswinn inn b1n trksw trkswb vdd 0 bootstrap_switch
 xsub b1p b1n vrefp vrefn compclk zsel hs hsb ls lsb vdd 0 subadc
-xcore vdd 0 b1p b1n outp outn tpp tpn cmc vrefn vrefp vrefn vcm vbn vfold vbp vbpc vcmref slow slowb
+xcore vdd 0 b1p b1n outp outn tpp tpn tpp tpn cmc cmc cm1 cm1 vrefn vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcm1 slow slowb
 + trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb ph1 ph1b ph2 ph2b t0 t1 t2 t3
 + t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29
 + t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53

@@ -20,7 +20,7 @@ vph1b ph1b 0 0
 vph2 ph2 0 0
 vph2b ph2b 0 {vdd}
 
-xbias iref slow slowb vbn vfold vbp vbpc vcmref vdd 0 bias
+xbias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd 0 bias
 
 * The CMFB's cmc node has no DC path, so every cmc gets its operating point from
 * vcmc_set through 10 Mohm (the control block searches the level that puts the

@@ -1,6 +1,6 @@
 * Brecyl OTA bias, from the 10 uA reference
 
-.subckt bias iref slow slowb vbn vfold vbp vbpc vcmref vdd vss
+.subckt bias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd vss
 
 * reference diode, every finger always on
 xref  iref iref vss vss sg13_lv_nmos w=20u l=1u ng=4  $ 0.5 uA/um, the NMOS mirror density
@@ -17,9 +17,9 @@ xb_p_sw   vbnc vbpsw vdd vdd sg13_lv_pmos w=10u l=1u m=3  $ three quarters, off 
 xb_diode  vbnc vbnc  vss vss sg13_lv_nmos w=1.5u l=1u      $ narrow, so vfold lands near 0.2 V
 
 * fold-node level for the boosters, a copy of one NMOS cascode at its own density
-xe_follow  vdd vbnc vfold vss sg13_lv_nmos w=20u l=1u ng=4  $ four fingers of the OTA cascode at 0.5 uA/um
-xe_n_on    vfold vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
-xe_n_sw    vfold vbnsw vss vss sg13_lv_nmos w=5u l=1u m=3  $ three quarters, off when slow
+xe_follow  vdd vbnc vcm1 vss sg13_lv_nmos w=20u l=1u ng=4  $ four fingers of the OTA cascode at 0.5 uA/um
+xe_n_on    vcm1 vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
+xe_n_sw    vcm1 vbnsw vss vss sg13_lv_nmos w=5u l=1u m=3  $ three quarters, off when slow
 
 * PMOS cascode bias, 10 uA
 xc_n_on   vbpc vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
@@ -45,7 +45,7 @@ xr_vbn iref vbn vss rppd w=1u l=1u b=0 m=1  $ carries no current, only joins the
 cw_vbn    vbn    vss 20f
 cw_vbp    vbp    vss 20f
 cw_vbnc   vbnc   vss 5f
-cw_vfold  vfold  vss 10f
+cw_vcm1   vcm1  vss 10f
 cw_vbpc   vbpc   vss 10f
 cw_vcmref vcmref vss 10f
 .ends bias

@@ -1,13 +1,14 @@
 * Brecyl MDAC core: OTA, CMFB, both capacitor halves and their switches
-.subckt mdac_core vdd vss b1p b1n outp outn tpp tpn cmc vtop vrefp vrefn vcm vbn vfold vbp vbpc
-+ vcmref slow slowb trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb ph1 ph1b
+.subckt mdac_core vdd vss b1p b1n outp outn tpp tpn gtpp gtpn cmc cmcg cm1 cm1g vtop vrefp vrefn vcm
++ vbn vbnc vbp vbpc vcmref vcm1 slow slowb trke trksw trkswb conv convb t2r t2tp b2o b2ob dp dpb dm dmb dz dzb ph1 ph1b
 + ph2 ph2b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
 
 * Amplifier
 * The p-side top plate feeds the OTA's inverting input for outp, so C1p closes a negative loop.
-xota tpn tpp outp outn cmc vbn vfold vbp vbpc slow slowb vdd vss ota
+xota gtpn gtpp outp outn cmcg vbn vcm1 vbp vbpc slow slowb vdd vss ota
+rcm1_interim cm1g vss 1meg
 xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * Capacitor halves
