@@ -4,7 +4,7 @@ RTL := rtl/brecyl_cosim.sv rtl/brecyl_logic.sv rtl/brecyl_ctrl.sv \
        rtl/brecyl_correct.sv rtl/brecyl_trim.sv
 COSIM := build/brecyl_logic.vvp
 
-.PHONY: all logic test cases clean
+.PHONY: all logic test cases crossings clean
 
 all: logic
 
@@ -28,6 +28,13 @@ test: $(COSIM)
 cases:
 	@command -v tclsh >/dev/null || { echo "error: tclsh not found" >&2; exit 1; }
 	tclsh tests/cases/make_cases.tcl
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# The table goes to build/crossings/table.txt; doc/crossings.rst keeps the recorded one.
+crossings:
+	@command -v tclsh >/dev/null || { echo "error: tclsh not found" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice not found" >&2; exit 1; }
+	tclsh scripts/crossings.tcl -jobs $(or $(JOBS),2)
 
 clean:
 	rm -f $(COSIM) build/brecyl_logic_check.vvp

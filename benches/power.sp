@@ -8,9 +8,10 @@
 .param vcm_level = 0.55
 .param trim = 32
 
-* The core supply comes up in 50 ns and the run starts from zero charge. The latches of the
-* clock generator and comparators have no preferred state, so an operating point is not searched.
-vdd vdd 0 pwl(0 0 50n {vdd})
+* The core supply comes up in one clock period and the run starts from zero charge. The latches of
+* the clock generator and comparators have no preferred state, so an operating point is not searched.
+* A 50 ns ramp stopped converter runs with "timestep too small".
+vdd vdd 0 pwl(0 0 {tclk} {vdd})
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 

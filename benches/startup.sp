@@ -19,37 +19,37 @@ vinn inn_src 0 {vcm_level - 0.1234}
 rinp inp_src inp 500
 rinn inn_src inn 500
 
-* Output common mode sampled once a conversion, at the same phase of each
+* Output common mode sampled once a conversion, at the same phase of each. Two conversions after
+* the ramp: the second is the final value, and it must sit on VCM, or the run has no figure.
 .csparam tconv = {11*tclk}
 .csparam tramp_end = {tramp}
+.csparam vcm_target = {vcm_level}
 * Print step, and so the largest time step, scales with the clock
 .csparam tstep = {tclk/100}
-.csparam tstop = {tramp + 3*11*tclk + 2n}
+.csparam tstop = {tramp + 2*11*tclk + 2n}
 
 .control
 set num_threads=1
 save v(xadc.outp) v(xadc.outn)
 tran $&tstep $&tstop uic
 let outcm = (v(xadc.outp) + v(xadc.outn)) / 2
-let samples = vector(3)
-let k = 0
-while k < 3
-  let at = tramp_end + (k + 1) * tconv
-  meas tran sample find outcm at=$&at
-  let samples[k] = sample
-  let k = k + 1
-end
-let settled = 3
-let k = 2
-while k ge 0
-  if abs(samples[k] - samples[2]) le 0.01
-    let settled = k + 1
+let at = tramp_end + tconv
+meas tran first find outcm at=$&at
+let at = tramp_end + 2 * tconv
+meas tran final find outcm at=$&at
+let first_mv = 1000 * first
+let final_mv = 1000 * final
+echo "first_cm_mv = $&first_mv"
+echo "final_cm_mv = $&final_mv"
+let final_error = abs(final - vcm_target)
+if final_error gt 0.01
+  echo "final output common mode is off VCM by more than 10 mV: no figure"
+else
+  if abs(first - final) le 0.01
+    echo "settle_conversions = 1"
   else
-    break
+    echo "settle_conversions = 2"
   end
-  let k = k - 1
 end
-print samples
-echo "settle_conversions = $&settled"
 .endc
 .end
