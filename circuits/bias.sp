@@ -2,50 +2,60 @@
 
 .subckt bias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd vss
 
-* reference diode, every finger always on
-xref  iref iref vss vss sg13_lv_nmos w=20u l=1u ng=4  $ 0.5 uA/um, the NMOS mirror density
+* Every mirror finger carries 5 uA: NMOS 2.5/2 um, PMOS 5/2 um, output-load NMOS 2.5/1 um.
+* Branches are 20 uA, four fingers of which three are off when slow.
 
-* vbp branch, 10 uA
-xa_n_on   vbp vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
-xa_n_sw   vbp vbnsw vss vss sg13_lv_nmos w=5u l=1u m=3  $ three quarters, off when slow
-xa_p_on   vbp vbp   vdd vdd sg13_lv_pmos w=10u l=1u      $ 0.25 uA/um, the PMOS mirror density
-xa_p_sw   vbp vbpsw vdd vdd sg13_lv_pmos w=10u l=1u m=3  $ diode fingers follow the branch current
+* reference diode, both fingers always on
+xref  iref iref vss vss sg13_lv_nmos w=5u l=2u ng=2  $ 10 uA from the pin
 
-* cascode gate level, 10 uA
-xb_p_on   vbnc vbp   vdd vdd sg13_lv_pmos w=10u l=1u  $ one vbp finger, 2.5 uA
-xb_p_sw   vbnc vbpsw vdd vdd sg13_lv_pmos w=10u l=1u m=3  $ three quarters, off when slow
-xb_diode  vbnc vbnc  vss vss sg13_lv_nmos w=1.5u l=1u      $ narrow, so vfold lands near 0.2 V
+* vbp diode
+xa_n_on  vbp iref    vss vss sg13_lv_nmos w=2.5u l=2u      $ one reference finger
+xa_n_sw  vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=2u m=3  $ off when slow
+xa_p_on  vbp vbp   vdd vdd sg13_lv_pmos w=5u l=2u        $ diode fingers follow the branch current
+xa_p_sw  vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
 
-* fold-node level for the boosters, a copy of one NMOS cascode at its own density
-xe_follow  vdd vbnc vcm1 vss sg13_lv_nmos w=20u l=1u ng=4  $ four fingers of the OTA cascode at 0.5 uA/um
-xe_n_on    vcm1 vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
-xe_n_sw    vcm1 vbnsw vss vss sg13_lv_nmos w=5u l=1u m=3  $ three quarters, off when slow
+* vbn diode, a copy of the reference for the OTA mirrors
+* It is its own node so the vbn pin needs no tie to the iref pin.
+xb_p_on  vbn vbp   vdd vdd sg13_lv_pmos w=5u l=2u
+xb_p_sw  vbn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
+xb_n_on  vbn vbn   vss vss sg13_lv_nmos w=2.5u l=2u
+xb_n_sw  vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 
-* PMOS cascode bias, 10 uA
-xc_n_on   vbpc vbn   vss vss sg13_lv_nmos w=5u l=1u  $ one reference finger, 2.5 uA
-xc_n_sw   vbpc vbnsw vss vss sg13_lv_nmos w=5u l=1u m=3  $ three quarters, off when slow
-xc_diode  vbpc vbpc  vdd vdd sg13_lv_pmos w=3u l=1u        $ narrow, so the top sources get 0.15 to 0.2 V
+* NMOS cascode gate
+xc_p_on   vbnc vbp   vdd vdd sg13_lv_pmos w=5u l=2u
+xc_p_sw   vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
+xc_diode  vbnc vbnc  vss vss sg13_lv_nmos w=3u l=2u  $ narrow, so the sinks keep about 0.15 V
 
-* CMFB reference, 10 uA into a copy of the reference diode
-xd_p_on   vcmref vbp   vdd vdd sg13_lv_pmos w=10u l=1u  $ one vbp finger, 2.5 uA
-xd_p_sw   vcmref vbpsw vdd vdd sg13_lv_pmos w=10u l=1u m=3  $ three quarters, off when slow
-xd_n_on   vcmref vcmref vss vss sg13_lv_nmos w=5u l=1u  $ reference finger as a diode
-xd_n_sw   vcmref vbnsw  vss vss sg13_lv_nmos w=5u l=1u m=3  $ mirror fingers at the same density
+* PMOS cascode gate
+xd_n_on   vbpc vbn   vss vss sg13_lv_nmos w=2.5u l=2u
+xd_n_sw   vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
+xd_diode  vbpc vbpc  vdd vdd sg13_lv_pmos w=8u l=2u  $ narrow, so the top sources keep about 0.2 V
+
+* first-stage common-mode reference, a replica of the output drivers
+xe_n_on   vcm1x vbn   vss vss sg13_lv_nmos w=2.5u l=2u
+xe_n_sw   vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
+xe_c      vcm1 vbnc vcm1x vss sg13_lv_nmos w=20u l=2u ng=4  $ OTA cascode copy, vcm1 sits high at fast
+xe_diode  vcm1 vcm1  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2  $ a fifth of a driver, all fingers on like the drivers
+
+* CMFB reference diode, fed by the OTA from its first-stage outputs
+xf_n_on   vcmref vcmref   vss vss sg13_lv_nmos w=2.5u l=2u        $ output-load finger
+xf_n_sw   vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 
 * slow-mode finger switches
-xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u  $ static, any Ron will do
-xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ minimum, static pull-up
-xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
-xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u  $ minimum, static pull-down
-
-* vbn tap off the reference node
-xr_vbn iref vbn vss rppd w=1u l=1u b=0 m=1  $ carries no current, only joins the two ports
+xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u     $ static, any Ron will do
+xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u     $ minimum, static pull-up
+xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u     $ static, any Ron will do
+xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u     $ minimum, static pull-down
+xsw_ir_pass  irefsw slowb iref vss sg13_lv_nmos w=1u l=0.13u   $ static, any Ron will do
+xsw_ir_off   irefsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
+xsw_cr_pass  vcmrefsw slowb vcmref vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
+xsw_cr_off   vcmrefsw slow  vss vss sg13_lv_nmos w=1u l=0.13u     $ minimum, static pull-down
 
 * estimated wire loads
 cw_vbn    vbn    vss 20f
 cw_vbp    vbp    vss 20f
 cw_vbnc   vbnc   vss 5f
-cw_vcm1   vcm1  vss 10f
-cw_vbpc   vbpc   vss 10f
+cw_vbpc   vbpc   vss 5f
+cw_vcm1   vcm1   vss 10f
 cw_vcmref vcmref vss 10f
 .ends bias

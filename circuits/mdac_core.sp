@@ -7,8 +7,8 @@
 
 * Amplifier
 * The p-side top plate feeds the OTA's inverting input for outp, so C1p closes a negative loop.
-xota gtpn gtpp outp outn cmcg vbn vcm1 vbp vbpc slow slowb vdd vss ota
-rcm1_interim cm1g vss 1meg
+* While tracking the OTA also shorts its first-stage outputs, next to xswshort on the outputs.
+xota gtpn gtpp outp outn cmcg cm1 cm1g vcmref vbn vbnc vbp vbpc vcm1 slow slowb trksw trkswb vdd vss ota
 xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd vss cmfb
 
 * Capacitor halves
@@ -35,4 +35,5 @@ xswshort outp outn trksw trkswb vdd vss bootstrap_switch
 coutp_w outp vss 20f
 coutn_w outn vss 20f
 ccmc_w cmc vss 5f
+ccm1_w cm1 vss 5f
 .ends mdac_core

@@ -1,76 +1,114 @@
-* Brecyl folded-cascode OTA, PMOS input pair
+* Brecyl two-stage OTA: PMOS-input folded cascode, PMOS common-source outputs
 
-.subckt ota inp inn outp outn cmc vbn vfold vbp vbpc slow slowb vdd vss
+.subckt ota inp inn outp outn cmc cm1 cm1g vcmref vbn vbnc vbp vbpc vcm1 slow slowb trksw trkswb vdd vss
 
-* Mirror devices share one finger width per type (NMOS 5 um, PMOS 10 um), because
-* threshold moves by up to 0.2 V with finger width in this kit.
+* Mirror fingers at 5 uA: NMOS 2.5/2 um (vbn, cm1), PMOS 5/2 um (vbp), NMOS 2.5/1 um for the
+* output loads (cmc). Threshold moves with finger width in this kit, so each
+* mirror keeps one finger shape.
 
 * tail, 80 uA
-xtail_on   tail vbp   vdd vdd sg13_lv_pmos w=80u l=1u ng=8      $ 0.25 uA/um like every vbp mirror, low Vdsat
-xtail_sw   tail vbpsw vdd vdd sg13_lv_pmos w=80u l=1u ng=8 m=3  $ three quarters, off when slow
+xtail_on  tail vbp   vdd vdd sg13_lv_pmos w=20u l=2u ng=4      $ 16 fingers, a quarter always on
+xtail_sw  tail vbpsw vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=3  $ off when slow
 
 * input pair
-xin_p  foldn inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ 1 uA/um for gm near 0.5 mS, gate cap near 0.1 pF for beta
-xin_n  foldp inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ matches xin_p
+xin_p  fp inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ 1 uA/um, weak inversion for gm near 0.8 mS
+xin_n  fn inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ matches xin_p
 
-* top sources, 40 uA a side
-xtop_p_on  srcp vbp   vdd vdd sg13_lv_pmos w=40u l=1u ng=4      $ 0.25 uA/um, Vdsat under 0.15 V
-xtop_p_sw  srcp vbpsw vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=3  $ three quarters, off when slow
-xtop_n_on  srcn vbp   vdd vdd sg13_lv_pmos w=40u l=1u ng=4  $ matches xtop_p_on
-xtop_n_sw  srcn vbpsw vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=3  $ matches xtop_p_sw
+* top sources, 20 uA a side
+xtop_p_on  sp vbp   vdd vdd sg13_lv_pmos w=5u l=2u      $ strongly inverted, low gm against the pair
+xtop_p_sw  sp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3  $ off when slow
+xtop_n_on  sn vbp   vdd vdd sg13_lv_pmos w=5u l=2u      $ matches xtop_p_on
+xtop_n_sw  sn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3  $ matches xtop_p_sw
 
 * PMOS cascodes
-xcasp_p  outp vbpc srcp vdd sg13_lv_pmos w=160u l=1u ng=16  $ long for gm/gds, 0.25 uA/um for a low Vdsat at the 0.8 V end
-xcasp_n  outn vbpc srcn vdd sg13_lv_pmos w=160u l=1u ng=16  $ matches xcasp_p
+xcasp_p  o1p vbpc sp vdd sg13_lv_pmos w=40u l=1u ng=8  $ 1 uA/um, low Vdsat under a high o1
+xcasp_n  o1n vbpc sn vdd sg13_lv_pmos w=40u l=1u ng=8  $ matches xcasp_p
 
 * NMOS cascodes
-xcasn_p  outp gatep foldp vss sg13_lv_nmos w=80u l=1u ng=16  $ long for gm/gds, wide for a low Vgs under the booster
-xcasn_n  outn gaten foldn vss sg13_lv_nmos w=80u l=1u ng=16  $ matches xcasn_p
+xcasn_p  o1p vbnc fp vss sg13_lv_nmos w=20u l=2u ng=4  $ 2 uA/um, wide for a low Vgs over the sink
+xcasn_n  o1n vbnc fn vss sg13_lv_nmos w=20u l=2u ng=4  $ matches xcasn_p
 
-* bottom sinks, 80 uA a side, three quarters on vbn and one quarter on cmc
-xbot_p_on   foldp vbn   vss vss sg13_lv_nmos w=30u l=1u ng=6      $ 0.5 uA/um like the reference diode
-xbot_p_sw   foldp vbnsw vss vss sg13_lv_nmos w=30u l=1u ng=6 m=3  $ three quarters, off when slow
-xbot_n_on   foldn vbn   vss vss sg13_lv_nmos w=30u l=1u ng=6  $ matches xbot_p_on
-xbot_n_sw   foldn vbnsw vss vss sg13_lv_nmos w=30u l=1u ng=6 m=3  $ matches xbot_p_sw
-xcm_p_on    foldp cmc   vss vss sg13_lv_nmos w=10u l=1u ng=2      $ quarter share keeps the cmc gate load small
-xcm_p_sw    foldp cmcsw vss vss sg13_lv_nmos w=10u l=1u ng=2 m=3  $ three quarters, off when slow
-xcm_n_on    foldn cmc   vss vss sg13_lv_nmos w=10u l=1u ng=2  $ matches xcm_p_on
-xcm_n_sw    foldn cmcsw vss vss sg13_lv_nmos w=10u l=1u ng=2 m=3  $ matches xcm_p_sw
+* bottom sinks, 60 uA a side, set by the first-stage common-mode loop
+xbot_p_on  fp cm1g   vss vss sg13_lv_nmos w=7.5u l=2u ng=3      $ long and strongly inverted, gm well under the pair
+xbot_p_sw  fp cm1gsw vss vss sg13_lv_nmos w=7.5u l=2u ng=3 m=3  $ off when slow
+xbot_n_on  fn cm1g   vss vss sg13_lv_nmos w=7.5u l=2u ng=3      $ matches xbot_p_on
+xbot_n_sw  fn cm1gsw vss vss sg13_lv_nmos w=7.5u l=2u ng=3 m=3  $ matches xbot_p_sw
 
-* NMOS cascode gain boosters, one a side, holding each fold node on vfold.
-* The NMOS side alone is boosted because its intrinsic gain (gm/gds 20 to 30)
-* limits A0, while the PMOS side has over five times that.
-xbt_p_on  bt_p vbp   vdd vdd sg13_lv_pmos w=10u l=2u      $ long, about 2 uA a finger
-xbt_p_sw  bt_p vbpsw vdd vdd sg13_lv_pmos w=10u l=2u m=3  $ three quarters, off when slow
-xbr_p  mir_p vfold bt_p vdd sg13_lv_pmos w=20u l=2u ng=2  $ weak inversion for gm, Vsg leaves 0.2 V across xbo_p
-xbo_p  gatep foldp bt_p vdd sg13_lv_pmos w=20u l=2u ng=2  $ matches xbr_p
-xbm_p  mir_p mir_p vss vss sg13_lv_nmos w=5u l=8u  $ long for a high booster gain
-xbl_p  gatep mir_p vss vss sg13_lv_nmos w=5u l=8u  $ matches xbm_p
+* output drivers, 100 uA a side
+xdrv_p  outp o1p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10  $ 1.25 uA/um, the density of the vcm1 replica in the bias
+xdrv_n  outn o1n vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10  $ matches xdrv_p
+xload_p_on  outp cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ gate on the CMFB, short for less cmc load
+xload_p_sw  outp cmcsw vss vss sg13_lv_nmos w=12.5u l=2u ng=5 m=3  $ off when slow
+xload_n_on  outn cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ matches xload_p_on
+xload_n_sw  outn cmcsw vss vss sg13_lv_nmos w=12.5u l=2u ng=5 m=3  $ matches xload_p_sw
 
-xbt_n_on  bt_n vbp   vdd vdd sg13_lv_pmos w=10u l=2u      $ matches xbt_p_on
-xbt_n_sw  bt_n vbpsw vdd vdd sg13_lv_pmos w=10u l=2u m=3  $ matches xbt_p_sw
-xbr_n  mir_n vfold bt_n vdd sg13_lv_pmos w=20u l=2u ng=2  $ matches xbr_p
-xbo_n  gaten foldn bt_n vdd sg13_lv_pmos w=20u l=2u ng=2  $ matches xbr_p
-xbm_n  mir_n mir_n vss vss sg13_lv_nmos w=5u l=8u  $ matches xbm_p
-xbl_n  gaten mir_n vss vss sg13_lv_nmos w=5u l=8u  $ matches xbm_p
+* Miller compensation with nulling resistor
+* The 6 kohm segment is shorted in fast mode, so slow mode, where gm2 is a quarter, gets 8 kohm.
+xcc_p  zp outp cap_cmim w=31.6u l=31.6u           $ 1.5 pF, sets the sampled noise
+xcc_n  zn outn cap_cmim w=31.6u l=31.6u           $ matches xcc_p
+xrz_p  o1p rzp vss rppd w=1u l=7.5u b=0 m=1       $ 2 kohm, zero above the output pole
+xrz_n  o1n rzn vss rppd w=1u l=7.5u b=0 m=1       $ matches xrz_p
+xrs_p  rzp zp vss rppd w=1u l=22.5u b=0 m=1       $ 6 kohm more in slow mode
+xrs_n  rzn zn vss rppd w=1u l=22.5u b=0 m=1       $ matches xrs_p
+xrsn_p rzp slowb zp vss sg13_lv_nmos w=4u l=0.13u $ shorts xrs_p in fast mode
+xrsp_p rzp slow  zp vdd sg13_lv_pmos w=8u l=0.13u $ PMOS half, o1 sits high at fast
+xrsn_n rzn slowb zn vss sg13_lv_nmos w=4u l=0.13u $ matches xrsn_p
+xrsp_n rzn slow  zn vdd sg13_lv_pmos w=8u l=0.13u $ matches xrsp_p
+
+* first-stage common-mode loop, 20 uA
+* The sense pair compares o1p and o1n with vcm1 and the diode on cm1 sets the sinks. The sinks
+* take the correction rather than the top sources, because their larger current gives the loop
+* three times the gain and keeps the offset of o1 small.
+xcs_tail_on cs vbn   vss vss sg13_lv_nmos w=2.5u l=2u      $ 4 fingers, a quarter always on
+xcs_tail_sw cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3  $ off when slow
+xcs_p   ms o1p  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ long for a low threshold, headroom under o1
+xcs_n   ms o1n  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ matches xcs_p
+xcs_r   mr vcm1 cs vss sg13_lv_nmos w=80u l=4u ng=8  $ the two sense devices together
+xms_on   ms ms   vdd vdd sg13_lv_pmos w=2.5u l=1u       $ 10 uA diode, short for a high pole
+xms_sw   ms mssw vdd vdd sg13_lv_pmos w=2.5u l=1u m=3
+xmr_on   mr mr   vdd vdd sg13_lv_pmos w=2.5u l=1u       $ dummy load, so both sides see the same Vds
+xmr_sw   mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=1u m=3
+xmo_on   cm1 ms   vdd vdd sg13_lv_pmos w=5u l=1u ng=2      $ twice xms_on
+xmo_sw   cm1 mssw vdd vdd sg13_lv_pmos w=5u l=1u ng=2 m=3
+xcm1_on  cm1 cm1   vss vss sg13_lv_nmos w=2.5u l=2u       $ sink finger as a diode
+xcm1_sw  cm1 cm1sw vss vss sg13_lv_nmos w=2.5u l=2u m=3
+
+* CMFB reference current, a fifth of one driver into the load-finger diode in the bias
+* Taking it from o1p and o1n rather than from a bias replica keeps any offset of o1 out of the
+* output common mode.
+xref_p  vcmref o1p vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
+xref_n  vcmref o1n vdd vdd sg13_lv_pmos w=8u l=0.5u  $ matches xref_p
+
+* first-stage outputs shorted while tracking
+xtrk_n  o1p trksw  o1n vss sg13_lv_nmos w=2u l=0.13u  $ o1 sits mid-rail, so both halves
+xtrk_p  o1p trkswb o1n vdd sg13_lv_pmos w=4u l=0.13u  $ twice the NMOS
 
 * slow-mode finger switches
-xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u  $ static, any Ron will do
-xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ minimum, static pull-up
-xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
-xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u  $ minimum, static pull-down
-xsw_cm_pass  cmcsw slowb cmc vss sg13_lv_nmos w=1u l=0.13u  $ small, to keep charge off cmc
-xsw_cm_off   cmcsw slow  vss vss sg13_lv_nmos w=1u l=0.13u  $ minimum, static pull-down
+xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u    $ static, any Ron will do
+xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u    $ minimum, static pull-up
+xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron will do
+xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
+xsw_cm_pass  cmcsw slowb cmc vss sg13_lv_nmos w=1u l=0.13u    $ small, to keep charge off cmc
+xsw_cm_off   cmcsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
+xsw_c1_pass  cm1gsw slowb cm1g vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
+xsw_c1_off   cm1gsw slow  vss vss sg13_lv_nmos w=1u l=0.13u   $ minimum, static pull-down
+xsw_d1_pass  cm1sw slowb cm1 vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron will do
+xsw_d1_off   cm1sw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
+xsw_ms_pass  mssw slow  ms vdd sg13_lv_pmos w=1u l=0.13u      $ static, any Ron will do
+xsw_ms_off   mssw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u     $ minimum, static pull-up
+xsw_mr_pass  mrsw slow  mr vdd sg13_lv_pmos w=1u l=0.13u      $ static, any Ron will do
+xsw_mr_off   mrsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u     $ minimum, static pull-up
 
 * estimated wire loads
-cw_outp  outp  vss 10f
-cw_outn  outn  vss 10f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_inp   inp   vss 3f
-cw_inn   inn   vss 3f
-cw_tail  tail  vss 5f
-cw_cmc   cmc   vss 3f
-cw_gatep gatep vss 3f
-cw_gaten gaten vss 3f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+cw_o1p  o1p  vss 10f
+cw_o1n  o1n  vss 10f
+cw_fp   fp   vss 5f
+cw_fn   fn   vss 5f
+cw_inp  inp  vss 3f
+cw_inn  inn  vss 3f
+cw_tail tail vss 5f
+cw_cmc  cmc  vss 3f
+cw_cm1  cm1  vss 3f
 .ends ota
