@@ -4,7 +4,7 @@ RTL := rtl/brecyl_cosim.sv rtl/brecyl_logic.sv rtl/brecyl_ctrl.sv \
        rtl/brecyl_correct.sv rtl/brecyl_trim.sv
 COSIM := build/brecyl_logic.vvp
 
-.PHONY: all logic test cases clean
+.PHONY: all logic test cases ramp comparator clean
 
 all: logic
 
@@ -29,5 +29,35 @@ cases:
 	@command -v tclsh >/dev/null || { echo "error: tclsh not found" >&2; exit 1; }
 	tclsh tests/cases/make_cases.tcl
 
+# The 16-step ramp at typical in fast mode, then its codes. The exit status is
+# that of signoff sim, which counts every row of the ramp bench.
+RAMP_RUN := build/signoff/brecyl.sim.ramp/spec/ramp
+
+ramp: $(COSIM)
+	@status=0; signoff sim signoff/brecyl.toml ramp --corner typ --at slow=0 || status=$$?; \
+	run=$$(ls -d $(RAMP_RUN)/typ* 2>/dev/null | head -n 1); \
+	if [ -z "$$run" ] || [ ! -s "$$run/codes.txt" ]; then \
+	    echo "error: the ramp left no codes.txt under $(RAMP_RUN)" >&2; exit 1; \
+	fi; \
+	echo "codes ($$run/codes.txt):"; tr '\n' ' ' < "$$run/codes.txt"; echo; \
+	grep -hE '^(min_step_codes|max_error_codes|ocm_error_mv) =' "$$run"/*.log || \
+	    { echo "error: no figures in the logs of $$run" >&2; exit 1; }; \
+	exit $$status
+
+# Trip points of both comparators against input common mode, one corner a run.
+# The deck has no row, so it runs from a configuration of its own under build/.
+CORNERS := typ slow slow_cold fast
+
+comparator:
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/brecyl.limits.toml"' 'name = "brecyl-comparator"' '' \
+	    '[library]' 'cells = ["comparator", "subadc"]' 'schematic = "circuits/{cell}.sp"' '' \
+	    '[[bench]]' 'name = "comparator_trip"' 'deck = "benches/comparator_trip.sp"' \
+	    > build/comparator_trip.toml
+	@status=0; for corner in $(CORNERS); do \
+	    signoff sim build/comparator_trip.toml comparator_trip --corner $$corner --at slow=0 \
+	        --out build/signoff/comparator_trip_$$corner || status=1; \
+	done; exit $$status
+
 clean:
-	rm -f $(COSIM) build/brecyl_logic_check.vvp
+	rm -f $(COSIM) build/brecyl_logic_check.vvp build/comparator_trip.toml

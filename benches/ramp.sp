@@ -12,9 +12,10 @@
 .func tsample(m) {tfirst + (1 + 11*m)*tclk}
 .func level(m) {(2*m - 15)/16*0.5 + 0.5/1024}
 
-* The core supply comes up in 50 ns and the run starts from zero charge. The latches of the
-* clock generator and comparators have no preferred state, so an operating point is not searched.
-vdd vdd 0 pwl(0 0 50n {vdd})
+* The core supply comes up in one clock period and the run starts from zero charge. The latches of
+* the clock generator and comparators have no preferred state, so an operating point is not searched.
+* A 50 ns ramp stopped runs with 'timestep too small'.
+vdd vdd 0 pwl(0 0 {tclk} {vdd})
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
 
@@ -59,11 +60,27 @@ rinn inn_src inn 500
 .csparam tstep = {tclk/100}
 .csparam tstop = {tsample(16) + 11*tclk + 20n}
 
+* End of cycle 1's phase 1, where the first decision reads the held sample
+.csparam tfirst_decision = {tsample(0) + tclk/2}
+.csparam tconversion = {11*tclk}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xadc.outp) v(xadc.outn)
 tran $&tstep $&tstop uic
 wrdata codes.dat v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+
+* output common mode of every conversion
+let conversion = 0
+while conversion < 17
+  let tread = tfirst_decision + conversion * tconversion
+  meas tran outp_level find v(xadc.outp) at=$&tread
+  meas tran outn_level find v(xadc.outn) at=$&tread
+  let common_mode = (outp_level + outn_level) / 2
+  echo "output_common_mode $&conversion = $&common_mode"
+  let conversion = conversion + 1
+end
 .endc
 .end

@@ -16,15 +16,15 @@ module brecyl_logic (
 
     logic [8:0] up;
     logic [8:0] down;
-    logic       last_bit;
     logic       done;
 
     brecyl_ctrl sequencer (
-        .clk, .rst_n, .h, .l, .trk, .zsel, .up, .down, .last_bit, .done
+        .clk, .rst_n, .h, .l, .trk, .zsel, .up, .down, .done
     );
 
+    // b10 enters the correction from its comparator latch
     brecyl_correct correction (
-        .clk, .rst_n, .up, .down, .last_bit, .done, .code, .valid
+        .clk, .rst_n, .up, .down, .last_bit (h), .done, .code, .valid
     );
 
     brecyl_trim trim_decoder (.trim, .therm);

@@ -1,9 +1,9 @@
-# Output codes of a converter ramp from an ngspice wrdata file
+# Output codes and common mode of a converter ramp from ngspice output
 
 package provide ramp 1.0
 
 namespace eval ::ramp {
-    namespace export read_codes min_step
+    namespace export read_codes min_step max_error read_levels level_error
 }
 
 # Column index of a signal, written as v(name) or as a bare name
@@ -164,4 +164,75 @@ proc ::ramp::min_step {codes} {
         }
     }
     return $least
+}
+
+# Largest distance from the ideal code 32 + 64 j of level j, for a ramp of
+# 16 levels across full scale
+proc ::ramp::max_error {codes} {
+    if {[llength $codes] != 16} {
+        error "need 16 codes, got [llength $codes]"
+    }
+    set worst 0
+    set level 0
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "code \"$code\" is not a whole number"
+        }
+        set error [expr {abs($code - (32 + 64 * $level))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr level
+    }
+    return $worst
+}
+
+# Values printed in an ngspice log as "name index = value", in index order.
+# Indices 0 to count - 1 must each appear once.
+proc ::ramp::read_levels {log name count} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {![regexp "^\\s*$name\\s+(\\S+)\\s*=\\s*(.*?)\\s*\$" $line -> index value]} {
+            continue
+        }
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "$name: index \"$index\" out of 0 to [expr {$count - 1}]"
+        }
+        if {![string is double -strict $value]} {
+            error "$name $index: \"$value\" is not a number"
+        }
+        if {[dict exists $values $index]} {
+            error "$name $index is printed twice"
+        }
+        dict set values $index $value
+    }
+    set ordered {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $values $index]} {
+            error "$name $index is missing from the log"
+        }
+        lappend ordered [dict get $values $index]
+    }
+    return $ordered
+}
+
+# Largest distance of some levels from a target, in mV
+proc ::ramp::level_error {levels target} {
+    if {[llength $levels] == 0} {
+        error "no levels to compare"
+    }
+    if {![string is double -strict $target]} {
+        error "target \"$target\" is not a number"
+    }
+    set worst 0.0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "level \"$level\" is not a number"
+        }
+        set error [expr {abs($level - $target) * 1000.0}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
 }

@@ -69,10 +69,13 @@ module brecyl_logic_check;
                 started <= 1;
         end
 
-    // stimulus, a quarter period after each rising edge
-    always @(posedge din[0]) begin
+    // The comparators latch a few ns after the falling clock and hold their
+    // digit until the end of the next phase 1, so each digit changes an
+    // eighth of a period after the falling edge. Cycle 11 gets random values
+    // that must never be read.
+    always @(negedge din[0]) begin
         int digit;
-        #(Period / 4);
+        #(Period / 8);
         if (cycle == 1)
             sum = 511;
         if (cycle >= 1 && cycle <= 9) begin
@@ -94,7 +97,7 @@ module brecyl_logic_check;
     always @(posedge din[0]) begin
         #(Period / 4 + 10);
         if (din[1]) begin
-            check("trk", trk, cycle >= 10);
+            check("trk", trk, cycle == 11);
             check("zsel", zsel, cycle == 10);
             check("valid", valid, cycle == 11 && started);
         end
@@ -111,7 +114,7 @@ module brecyl_logic_check;
         #(Period / 4);
         if (din[1]) begin
             check("trk", trk, cycle >= 10);
-            check("zsel", zsel, cycle == 9);
+            check("zsel", zsel, cycle == 10);
             check("valid", valid, cycle == 11 && started);
         end
     end

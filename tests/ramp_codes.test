@@ -98,4 +98,86 @@ test ramp-3.10 {supply and count swapped} -body {
     ramp::read_codes [case bits.dat] 1.2 14
 } -returnCodes error -match glob -result {expected count must be a whole number*}
 
+# max_error_codes, against 32 + 64 j
+set ideal {}
+for {set level 0} {$level < 16} {incr level} {
+    lappend ideal [expr {32 + 64 * $level}]
+}
+
+test ramp-4.1 {ideal ramp has no error} -body {
+    ramp::max_error $ideal
+} -result 0
+
+test ramp-4.2 {first cut at typical, levels 12 and 15 high} -body {
+    ramp::max_error {31 95 160 224 287 351 416 480 544 608 672 735 832 864 929 1000}
+} -result 32
+
+test ramp-4.3 {largest error first, low} -body {
+    ramp::max_error [lreplace $ideal 0 0 -8]
+} -result 40
+
+test ramp-4.4 {largest error last, high, smaller one first} -body {
+    ramp::max_error [lreplace [lreplace $ideal 15 15 1023] 0 0 20]
+} -result 31
+
+test ramp-4.5 {smaller error last} -body {
+    ramp::max_error [lreplace [lreplace $ideal 15 15 990] 0 0 0]
+} -result 32
+
+test ramp-4.6 {a missing level fails} -body {
+    ramp::max_error [lrange $ideal 1 end]
+} -returnCodes error -result {need 16 codes, got 15}
+
+test ramp-4.7 {a code that is not a number fails} -body {
+    ramp::max_error [lreplace $ideal 3 3 2x4]
+} -returnCodes error -result {code "2x4" is not a whole number}
+
+# output common mode from the log
+proc log_text {name} {
+    set channel [open [case $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test ramp-5.1 {levels in index order, other figures ignored} -body {
+    ramp::read_levels [log_text levels.log] output_common_mode 4
+} -result {0.5500 5.6120e-01 0.5431 0.5470}
+
+test ramp-5.2 {worst deviation high, in mV} -body {
+    format %.2f [ramp::level_error {0.5500 0.5612 0.5431 0.5470} 0.55]
+} -result 11.20
+
+test ramp-5.3 {worst deviation low, found last} -body {
+    format %.2f [ramp::level_error {0.5530 0.5430} 0.55]
+} -result 7.00
+
+test ramp-5.4 {worst deviation high, found last} -body {
+    format %.2f [ramp::level_error {0.5430 0.5590 0.5580} 0.55]
+} -result 9.00
+
+test ramp-5.5 {a missing conversion fails} -body {
+    ramp::read_levels [log_text levels_missing.log] output_common_mode 4
+} -returnCodes error -result {output_common_mode 2 is missing from the log}
+
+test ramp-5.6 {a garbled value fails} -body {
+    ramp::read_levels [log_text levels_garbled.log] output_common_mode 4
+} -returnCodes error -result {output_common_mode 3: "0.54.7" is not a number}
+
+test ramp-5.7 {a conversion printed twice fails} -body {
+    ramp::read_levels [log_text levels_twice.log] output_common_mode 4
+} -returnCodes error -result {output_common_mode 0 is printed twice}
+
+test ramp-5.8 {an index past the count fails} -body {
+    ramp::read_levels [log_text levels.log] output_common_mode 3
+} -returnCodes error -match glob -result {*index "3" out of 0 to 2}
+
+test ramp-5.9 {an empty log fails} -body {
+    ramp::read_levels {} output_common_mode 4
+} -returnCodes error -result {output_common_mode 0 is missing from the log}
+
+test ramp-5.10 {no levels fails} -body {
+    ramp::level_error {} 0.55
+} -returnCodes error -result {no levels to compare}
+
 cleanupTests

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes the wrdata inputs of tests/ramp_codes.test and tests/trim_search.test
-# into this folder
+# Writes the wrdata and log inputs of tests/ramp_codes.test and
+# tests/trim_search.test into this folder
 
 set here [file dirname [file normalize [info script]]]
 set vdd 1.2
@@ -134,3 +134,27 @@ write_case gains_plain.dat {} $rows
 write_case gains_short.dat {code gain} [lrange $rows 0 end-1]
 write_case gains_garbled.dat {code gain} [lreplace $rows 7 7 [list 7 2.1x]]
 write_case gains_unordered.dat {code gain} [lreplace $rows 7 8 [lindex $rows 8] [lindex $rows 7]]
+
+# Output common mode lines of a ramp log, out of order and among other lines
+proc level_log {name lines} {
+    global here
+    set channel [open [file join $here $name] w]
+    puts $channel "Circuit: * Brecyl 16-step ramp"
+    puts $channel "outp_level          =  5.612000e-01"
+    foreach line $lines {
+        puts $channel $line
+    }
+    puts $channel "Total CPU time (seconds) = 812.3"
+    close $channel
+}
+
+set lines {
+    "output_common_mode 0 = 0.5500"
+    "output_common_mode 2 = 0.5431"
+    "output_common_mode 1 = 5.6120e-01"
+    "output_common_mode 3 = 0.5470"
+}
+level_log levels.log $lines
+level_log levels_missing.log [lreplace $lines 1 1]
+level_log levels_garbled.log [lreplace $lines 3 3 "output_common_mode 3 = 0.54.7"]
+level_log levels_twice.log [linsert $lines 2 "output_common_mode 0 = 0.5500"]
