@@ -45,7 +45,8 @@ ramp: $(COSIM)
 	exit $$status
 
 # Trip points of both comparators against input common mode, one corner a run.
-# The deck has no row, so it runs from a configuration of its own under build/.
+# The deck has no row, so it runs from a configuration of its own under build/,
+# and a corner fails here unless all 14 trip points are printed.
 CORNERS := typ slow slow_cold fast
 
 comparator:
@@ -55,8 +56,12 @@ comparator:
 	    '[[bench]]' 'name = "comparator_trip"' 'deck = "benches/comparator_trip.sp"' \
 	    > build/comparator_trip.toml
 	@status=0; for corner in $(CORNERS); do \
-	    signoff sim build/comparator_trip.toml comparator_trip --corner $$corner --at slow=0 \
-	        --out build/signoff/comparator_trip_$$corner || status=1; \
+	    out=build/signoff/comparator_trip_$$corner; \
+	    signoff sim build/comparator_trip.toml comparator_trip --corner $$corner --out $$out || status=1; \
+	    found=$$(cat $$out/spec/comparator_trip/*/run.log 2>/dev/null | grep -cE '^[hl]_trip_mv_cm[0-9]+ = '); \
+	    if [ "$$found" -ne 14 ]; then \
+	        echo "error: $$corner printed $$found of 14 trip points" >&2; status=1; \
+	    fi; \
 	done; exit $$status
 
 clean:

@@ -10,6 +10,13 @@ vcm vcm_src 0 {vcm_level}
 rrp vrefp_src vrefp 50
 rrn vrefn_src vrefn 50
 rcm vcm_src vcm 50
+
+* Pad and package capacitance of the reference pins. Without it the pins are 50 ohm nodes with a
+* few fF, whose ps time constant against the DAC and comparator kicks stopped transients with
+* 'timestep too small'.
+cpadrp vrefp 0 1p
+cpadrn vrefn 0 1p
+cpadcm vcm 0 1p
 iref vddb iref 10u
 vslow slow_src 0 {slow*vdd}
 rslow slow_src slowin 1k

@@ -1,7 +1,9 @@
 * Brecyl 16-step ramp, converter core with its logic
 * Loose truncation and charge control: the figure is a code step of 64 codes, and the clock
-* generator's staggered edges would otherwise take most of the time points.
-.option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
+* generator's staggered edges would otherwise take most of the time points. A little trapezoidal
+* damping (xmu) got slow_cold through a sampling edge where the plain rule stopped with
+* 'timestep too small'.
+.option xmu=0.45 reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -55,6 +57,10 @@ vinn inn_src 0 pwl(0 {vcm_level - level(0)/2}
 + {tsample(15) + 2*tclk} {vcm_level - level(14)/2} {tsample(15) + 2*tclk + 1n} {vcm_level - level(15)/2})
 rinp inp_src inp 500
 rinn inn_src inn 500
+
+* input pad capacitance, as on the reference pins
+cpadinp inp 0 1p
+cpadinn inn 0 1p
 
 * Print step, and so the largest time step, scales with the clock
 .csparam tstep = {tclk/100}

@@ -45,7 +45,7 @@ xtsw trkswn trkedel vdd vss sg13g2_inv_1                 ; one gate load
 xtsw1 trksw trkswn vdd vss sg13g2_inv_2                  ; 3 bootstrap switches
 xtsw2 trkswb trksw vdd vss sg13g2_inv_2                  ; 3 bootstrap switches
 
-* conv, C1 into feedback from the end of the sampling instant to the start of tracking
+* conv, C1 in feedback from just after the sampling instant to the start of tracking
 xcv convn trkon trksw vdd vss sg13g2_or2_1               ; waits for trksw to fall
 xcv1 conv convn vdd vss sg13g2_inv_2                     ; 2 bootstrap switches and the gating below
 xcv2 convb conv vdd vss sg13g2_inv_2                     ; 2 bootstrap switches
