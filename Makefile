@@ -4,7 +4,7 @@ RTL := rtl/brecyl_cosim.sv rtl/brecyl_logic.sv rtl/brecyl_ctrl.sv \
        rtl/brecyl_correct.sv rtl/brecyl_trim.sv
 COSIM := build/brecyl_logic.vvp
 
-.PHONY: all logic test cases crossings clean
+.PHONY: all logic test cases ramp comparator crossings clean
 
 all: logic
 
@@ -29,6 +29,41 @@ cases:
 	@command -v tclsh >/dev/null || { echo "error: tclsh not found" >&2; exit 1; }
 	tclsh tests/cases/make_cases.tcl
 
+# The 16-step ramp at typical in fast mode, then its codes. The exit status is
+# that of signoff sim, which counts every row of the ramp bench.
+RAMP_RUN := build/signoff/brecyl.sim.ramp/spec/ramp
+
+ramp: $(COSIM)
+	@status=0; signoff sim signoff/brecyl.toml ramp --corner typ --at slow=0 || status=$$?; \
+	run=$$(ls -d $(RAMP_RUN)/typ* 2>/dev/null | head -n 1); \
+	if [ -z "$$run" ] || [ ! -s "$$run/codes.txt" ]; then \
+	    echo "error: the ramp left no codes.txt under $(RAMP_RUN)" >&2; exit 1; \
+	fi; \
+	echo "codes ($$run/codes.txt):"; tr '\n' ' ' < "$$run/codes.txt"; echo; \
+	grep -hE '^(min_step_codes|max_error_codes|ocm_error_mv) =' "$$run"/*.log || \
+	    { echo "error: no figures in the logs of $$run" >&2; exit 1; }; \
+	exit $$status
+
+# Trip points of both comparators against input common mode, one corner a run.
+# The deck has no row, so it runs from a configuration of its own under build/,
+# and a corner fails here unless all 14 trip points are printed.
+CORNERS := typ slow slow_cold fast
+
+comparator:
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/brecyl.limits.toml"' 'name = "brecyl-comparator"' '' \
+	    '[library]' 'cells = ["comparator", "subadc"]' 'schematic = "circuits/{cell}.sp"' '' \
+	    '[[bench]]' 'name = "comparator_trip"' 'deck = "benches/comparator_trip.sp"' \
+	    > build/comparator_trip.toml
+	@status=0; for corner in $(CORNERS); do \
+	    out=build/signoff/comparator_trip_$$corner; \
+	    signoff sim build/comparator_trip.toml comparator_trip --corner $$corner --out $$out || status=1; \
+	    found=$$(cat $$out/spec/comparator_trip/*/run.log 2>/dev/null | grep -cE '^[hl]_trip_mv_cm[0-9]+ = '); \
+	    if [ "$$found" -ne 14 ]; then \
+	        echo "error: $$corner printed $$found of 14 trip points" >&2; status=1; \
+	    fi; \
+	done; exit $$status
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # The table goes to build/crossings/table.txt; doc/crossings.rst keeps the recorded one.
 crossings:
@@ -37,4 +72,4 @@ crossings:
 	tclsh scripts/crossings.tcl -jobs $(or $(JOBS),2)
 
 clean:
-	rm -f $(COSIM) build/brecyl_logic_check.vvp
+	rm -f $(COSIM) build/brecyl_logic_check.vvp build/comparator_trip.toml
