@@ -67,14 +67,31 @@ proc spice::write_file {path text} {
 
 # A deck from a bench body: its title line, then the header, the leaf cells and the rest of the
 # body, which includes the levels above itself. $ROOT in the body becomes the project root.
-proc spice::deck {body_path header_text netlist_path {extra {}}} {
+proc spice::deck {body_path header_text netlist_path} {
     variable root
     set body [split [string map [list \$ROOT $root] [read_file [file join $root $body_path]]] \n]
     set lines [list [lindex $body 0] $header_text ".include $netlist_path"]
-    foreach line $extra {
-        lappend lines $line
-    }
     return [join [concat $lines [lrange $body 1 end]] \n]
+}
+
+# Sets the value of one .param line of a deck. A deck with no such line, or with more than one,
+# fails, so a renamed parameter cannot leave the deck at its default.
+proc spice::set_param {deck name value} {
+    set pattern "^(\\.param\\s+$name\\s*=\\s*)\\S+\\s*\$"
+    set lines [split $deck \n]
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase $pattern $line -> prefix]} {
+            lappend found $index
+            lset lines $index "$prefix$value"
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "deck has [llength $found] lines \".param $name = ...\", expected one"
+    }
+    return [join $lines \n]
 }
 
 proc spice::spiceinit {dir} {

@@ -1,9 +1,11 @@
 # Trim bench: production search at 27 C typical in fast mode, code held at the corner
 #
-# The search bisects the trim code on the residue gain of the amplify network from a .ac at
-# 27 C typical, shifted onto the transient residue gain at code 32. A transient then measures
-# the held code at the corner. The .ac is cheap for all 64 codes, and the shift carries what it
-# cannot see (sampling, charge injection, large-signal gain), which hardly depends on the code.
+# The search bisects the trim code on .ac gains of the amplify network at 27 C typical, shifted
+# onto the transient residue gain at code 32, and simulates only the codes that it visits. The
+# shift carries what the .ac cannot see (sampling, charge injection, large-signal gain), which
+# hardly depends on the code. At the corner one transient gives the code-32 and the held-code
+# gains, TRIM changing between the two pairs of conversions, and one .ac session gives all 64
+# codes for the span and the step.
 
 set here [file dirname [info script]]
 source [file join $here spice_run.tcl]
@@ -13,49 +15,80 @@ set dir [spice::env SIGNOFF_DIR]
 set netlist [spice::env SIGNOFF_NETLIST]
 set corner_header [spice::read_file [spice::env SIGNOFF_HEADER]]
 set typical_header [spice::typical_header $corner_header]
+set runs 0
 
-# Transient residue gain, once for each header and code
-proc transient_gain {header code} {
-    global dir netlist measured
-    set key [list $header $code]
-    if {![info exists measured($key)]} {
-        set deck [spice::deck benches/trim_gain.sp $header $netlist]
-        set deck [string map [list ".param code = 32" ".param code = $code"] $deck]
-        set name gain_[array size measured]_code$code
-        set measured($key) [spice::figure [spice::run $dir $name $deck] gain]
-    }
-    return $measured($key)
+proc next_name {stem} {
+    global runs
+    incr runs
+    return ${stem}_$runs
 }
 
-# Residue gain of all 64 codes from one .ac session, once for each header
-proc ac_gains {header name} {
+# Transient residue gains of one or two codes, from one run
+proc transient_gains {header codes} {
     global dir netlist
-    spice::run $dir $name [spice::deck benches/trim_ac.sp $header $netlist]
-    return [trim::read_gains [file join $dir gains.dat]]
+    set deck [spice::deck benches/trim_gain.sp $header $netlist]
+    set deck [spice::set_param $deck code [lindex $codes 0]]
+    set deck [spice::set_param $deck next_code [lindex $codes end]]
+    set deck [spice::set_param $deck pairs [llength $codes]]
+    set log [spice::run $dir [next_name gain_[join $codes _]] $deck]
+    set gains [list [spice::figure $log gain]]
+    if {[llength $codes] > 1} {
+        lappend gains [spice::figure $log next_gain]
+    }
+    return $gains
 }
 
-proc shifted_gain {gains shift code} {
-    return [expr {[lindex $gains $code] + $shift}]
+# .ac gains of codes first to last from one session, as a dict of code and gain
+proc ac_gains {header first last} {
+    global dir netlist
+    set deck [spice::deck benches/trim_ac.sp $header $netlist]
+    set deck [spice::set_param $deck code $first]
+    set deck [spice::set_param $deck last_code $last]
+    file delete [file join $dir gains.dat]
+    spice::run $dir [next_name ac_$first] $deck
+    set gains {}
+    set code $first
+    foreach gain [trim::read_gains [file join $dir gains.dat] $first [expr {$last - $first + 1}]] {
+        dict set gains $code $gain
+        incr code
+    }
+    return $gains
+}
+
+# Shifted .ac gain at typical, one session for each code that the search visits
+proc typical_gain {code} {
+    global typical_ac typical_header shift
+    if {![dict exists $typical_ac $code]} {
+        dict set typical_ac $code [dict get [ac_gains $typical_header $code $code] $code]
+    }
+    return [expr {[dict get $typical_ac $code] + $shift}]
+}
+
+# Corner .ac of every code, which at typical also serves the search
+set corner_ac [ac_gains $corner_header 0 63]
+set typical_ac {}
+if {$corner_header eq $typical_header} {
+    set typical_ac $corner_ac
 }
 
 # Production search at typical
-set typical_gains [ac_gains $typical_header gains_typical]
-set shift [expr {[transient_gain $typical_header 32] - [lindex $typical_gains 32]}]
-set found [trim::search [list shifted_gain $typical_gains $shift]]
+set typical_32 [lindex [transient_gains $typical_header 32] 0]
+set shift 0.0
+set shift [expr {$typical_32 - [typical_gain 32]}]
+set found [trim::search typical_gain]
 set code [dict get $found code]
 if {[dict get $found status] ne "bracketed"} {
     puts "trim search: [dict get $found status], code $code"
 }
 
-# Held code, untrimmed gain and the trim range at the corner
-set held [transient_gain $corner_header $code]
-set untrimmed [transient_gain $corner_header 32]
+# Code 32 and the held code at the corner
 if {$corner_header eq $typical_header} {
-    set gains $typical_gains
+    set untrimmed $typical_32
+    set held [expr {$code == 32 ? $typical_32 : [lindex [transient_gains $corner_header $code] 0]}]
 } else {
-    set gains [ac_gains $corner_header gains_corner]
+    lassign [transient_gains $corner_header [list 32 $code]] untrimmed held
 }
-lassign [trim::span_step $gains] span step
+lassign [trim::span_step [dict values $corner_ac]] span step
 
 puts "trim_code = $code"
 puts [format "untrimmed_error_pct = %.5f" [expr {abs($untrimmed - 2.0) / 2.0 * 100}]]

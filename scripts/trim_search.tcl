@@ -67,7 +67,8 @@ proc ::trim::search {command {target 2.0}} {
 }
 
 # Trim span and largest step between adjacent codes, both in percent of the
-# mid-scale gain, as a list {span_pct step_pct}
+# code-32 gain, as a list {span_pct step_pct}. The span is the smaller of the
+# two reaches from code 32, down to code 63 and up to code 0.
 proc ::trim::span_step {gains} {
     if {[llength $gains] != 64} {
         error "need 64 gains, one for each code, got [llength $gains]"
@@ -78,11 +79,13 @@ proc ::trim::span_step {gains} {
         }
     }
     set middle [lindex $gains 32]
-    if {$middle == 0} {
-        error "mid-scale gain is zero"
+    if {$middle <= 0} {
+        error "code-32 gain $middle is not positive"
     }
 
-    set span_pct [expr {50.0 * ([lindex $gains 0] - [lindex $gains end]) / $middle}]
+    set reach_up [expr {[lindex $gains 0] / $middle - 1.0}]
+    set reach_down [expr {1.0 - [lindex $gains end] / $middle}]
+    set span_pct [expr {100.0 * min($reach_up, $reach_down)}]
     set largest 0.0
     foreach previous [lrange $gains 0 end-1] gain [lrange $gains 1 end] {
         set step [expr {abs($gain - $previous)}]
@@ -94,9 +97,10 @@ proc ::trim::span_step {gains} {
     return [list $span_pct $step_pct]
 }
 
-# Reads the gains of codes 0 to 63 from a wrdata file of two columns, code
-# and gain, one row a code in order. A header line (wr_vecnames) is skipped.
-proc ::trim::read_gains {path} {
+# Reads the gains of count codes from first (all 64 by default) from a wrdata
+# file of two columns, code and gain, one row a code in order. A header line
+# (wr_vecnames) is skipped.
+proc ::trim::read_gains {path {first 0} {count 64}} {
     if {![file readable $path]} {
         error "$path: no such file or not readable"
     }
@@ -122,13 +126,14 @@ proc ::trim::read_gains {path} {
             }
         }
         lassign $values code gain
-        if {$code != [llength $gains]} {
-            error "$path:$line_number: code $code out of order, expected [llength $gains]"
+        set expected [expr {$first + [llength $gains]}]
+        if {$code != $expected} {
+            error "$path:$line_number: code $code out of order, expected $expected"
         }
         lappend gains $gain
     }
-    if {[llength $gains] != 64} {
-        error "$path: [llength $gains] gains, expected 64"
+    if {[llength $gains] != $count} {
+        error "$path: [llength $gains] gains, expected $count"
     }
     return $gains
 }

@@ -1,4 +1,4 @@
-# Tests of the header rewrite in scripts/spice_run.tcl
+# Tests of the header rewrite and parameter setting in scripts/spice_run.tcl
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -47,5 +47,24 @@ test header-garbled-vdd {a supply that is not a number fails} -body {
 test header-missing-file {a missing header file fails} -body {
     header no_such_header.spice
 } -returnCodes error -match glob -result {couldn't open*}
+
+# parameter lines of a deck
+set deck "* title\n.param code = 32\n.param codes = 4\nvt0 t0 0 {code > 0 ? vdd : 0}"
+
+test param-set {the one matching line takes the value, and nothing else moves} -body {
+    split [spice::set_param $deck code 17] \n
+} -result {{* title} {.param code = 17} {.param codes = 4} {vt0 t0 0 {code > 0 ? vdd : 0}}}
+
+test param-set-spacing {a line written without spaces is matched too} -body {
+    lindex [split [spice::set_param "* title\n.PARAM code=32" code 5] \n] 1
+} -result {.PARAM code=5}
+
+test param-no-match {a deck without the parameter fails} -body {
+    spice::set_param [string map {"code = 32" "held = 32"} $deck] code 17
+} -returnCodes error -result {deck has 0 lines ".param code = ...", expected one}
+
+test param-two-matches {a deck that sets the parameter twice fails} -body {
+    spice::set_param "$deck\n.param code = 40" code 17
+} -returnCodes error -result {deck has 2 lines ".param code = ...", expected one}
 
 cleanupTests

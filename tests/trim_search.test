@@ -32,6 +32,15 @@ proc gain_table {at jump} {
     return $gains
 }
 
+# Gains of the design step, 0.0487 % of the code-32 gain of 2.0
+proc design_gains {} {
+    set gains {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend gains [expr {2.0 * (1 + 0.000487 * (32 - $code))}]
+    }
+    return $gains
+}
+
 proc percent {result} {
     lmap value $result {format %.3f $value}
 }
@@ -76,21 +85,36 @@ test trim-1.9 {measurement that returns no number} -body {
 } -returnCodes error -match glob -result {gain for code 0 is not a number*}
 
 # span and step
-test trim-2.1 {large falling step low in the range} -body {
+test trim-2.1 {large falling step low in the range, reach down is the span} -body {
     percent [trim::span_step [gain_table 10 -0.006]]
-} -result {6.450 0.500}
+} -result {6.200 0.500}
 
-test trim-2.2 {large falling step high in the range} -body {
+test trim-2.2 {large falling step high in the range, reach up is the span} -body {
     percent [trim::span_step [gain_table 50 -0.006]]
-} -result {6.450 0.500}
+} -result {6.400 0.500}
 
 test trim-2.3 {largest step is a rise} -body {
     percent [trim::span_step [gain_table 20 0.016]]
-} -result {5.900 0.600}
+} -result {5.600 0.600}
 
 test trim-2.4 {plain slope} -body {
     percent [trim::span_step [gain_table 0 0.0]]
-} -result {6.300 0.200}
+} -result {6.200 0.200}
+
+test trim-2.4a {design step: 32 steps up, 31 down from code 32} -body {
+    set gains [design_gains]
+    lmap value [trim::span_step $gains] {format %.4f $value}
+} -result {1.5097 0.0487}
+
+test trim-2.4b {span from the code-32 gain, not from half the range} -body {
+    set gains [design_gains]
+    set gains [lreplace $gains 32 32 2.002]
+    lmap value [trim::span_step $gains] {format %.4f $value}
+} -result {1.4569 0.1486}
+
+test trim-2.4c {code-32 gain that is not positive} -body {
+    trim::span_step [lreplace [gain_table 0 0.0] 32 32 0.0]
+} -returnCodes error -result {code-32 gain 0.0 is not positive}
 
 test trim-2.5 {one gain short} -body {
     trim::span_step [lrange [gain_table 0 0.0] 1 end]
@@ -103,7 +127,7 @@ test trim-2.6 {gain that is not a number} -body {
 # gains file
 test trim-3.1 {gains with a header, span and step} -body {
     percent [trim::span_step [trim::read_gains [file join $cases gains.dat]]]
-} -result {6.450 0.500}
+} -result {6.400 0.500}
 
 test trim-3.2 {gains without a header} -body {
     set gains [trim::read_gains [file join $cases gains_plain.dat]]
@@ -129,5 +153,17 @@ test trim-3.6 {codes out of order} -body {
 test trim-3.7 {ramp file is not a gains file} -body {
     trim::read_gains [file join $cases bits.dat]
 } -returnCodes error -match glob -result {*:1: 12 columns, expected code and gain}
+
+test trim-3.8 {one visited code} -body {
+    lmap gain [trim::read_gains [file join $cases gains_visit.dat] 17 1] {format %.3f $gain}
+} -result {2.060}
+
+test trim-3.9 {visited code read as another} -body {
+    trim::read_gains [file join $cases gains_visit.dat] 16 1
+} -returnCodes error -match glob -result {*:2: code 1.70000000e+01 out of order, expected 16}
+
+test trim-3.10 {more codes expected than the file holds} -body {
+    trim::read_gains [file join $cases gains_visit.dat] 17 2
+} -returnCodes error -match glob -result {*1 gains, expected 2}
 
 cleanupTests

@@ -134,3 +134,4 @@ write_case gains_plain.dat {} $rows
 write_case gains_short.dat {code gain} [lrange $rows 0 end-1]
 write_case gains_garbled.dat {code gain} [lreplace $rows 7 7 [list 7 2.1x]]
 write_case gains_unordered.dat {code gain} [lreplace $rows 7 8 [lindex $rows 8] [lindex $rows 7]]
+write_case gains_visit.dat {code gain} [lrange $rows 17 17]
