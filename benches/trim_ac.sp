@@ -1,5 +1,9 @@
 * Brecyl residue gain of trim codes code to last_code, MDAC core held in amplify with dk = -1
 .include circuits/mdac_core.sp
+
+* A 1 Tohm shunt on every node about halves the time of each operating point at -40 C, where
+* the open switches leave nodes nearly floating. Every node that is measured has its own DC path.
+.option rshunt=1e12
 .param code = 0
 .param last_code = 63
 

@@ -82,6 +82,8 @@ if {[dict get $found status] ne "bracketed"} {
 }
 
 # Code 32 and the held code at the corner
+# The held code goes second, because at -40 C the first pair of conversions still drifts by tens
+# of uV from power-up.
 if {$corner_header eq $typical_header} {
     set untrimmed $typical_32
     set held [expr {$code == 32 ? $typical_32 : [lindex [transient_gains $corner_header $code] 0]}]
