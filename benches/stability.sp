@@ -2,6 +2,9 @@
 .include circuits/mdac_core.sp
 
 .option method=gear reltol=1e-4
+* 1 Tohm on every node: the clocked parts left floating here (comparator latches, the boost
+* nodes of open switches) otherwise cost minutes of gmin stepping at slow_cold.
+.option rshunt=1e12
 
 * supplies, references and mode pins
 vdd vdd 0 {vdd}
