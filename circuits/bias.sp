@@ -6,11 +6,11 @@
 * Branches are 20 uA, four fingers of which three are off when slow.
 
 * reference diode, both fingers always on
-xref  iref iref vss vss sg13_lv_nmos w=5u l=2u ng=2  $ 10 uA from the pin
+xref  iref iref vss vss sg13_lv_nmos w=5u l=4u ng=2  $ 10 uA from the pin, long so xa_n follows it at any Vds
 
 * vbp diode
-xa_n_on  vbp iref    vss vss sg13_lv_nmos w=2.5u l=2u      $ one reference finger
-xa_n_sw  vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=2u m=3  $ off when slow
+xa_n_on  vbp iref    vss vss sg13_lv_nmos w=2.5u l=4u      $ one reference finger
+xa_n_sw  vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=4u m=3  $ off when slow
 xa_p_on  vbp vbp   vdd vdd sg13_lv_pmos w=5u l=2u        $ diode fingers follow the branch current
 xa_p_sw  vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
 
