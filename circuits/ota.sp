@@ -43,16 +43,16 @@ xload_n_on  outn cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ matches xlo
 xload_n_sw  outn cmcsw vss vss sg13_lv_nmos w=12.5u l=2u ng=5 m=3  $ matches xload_p_sw
 
 * Miller compensation with nulling resistor
-* The 8 kohm segment next to o1 is shorted in fast mode, so slow mode, where gm2 is a quarter,
-* gets 10.7 kohm. The switch sits on the o1 side, where its channel capacitance adds to a node
+* The 5.3 kohm segment next to o1 is shorted in fast mode, so slow mode, where gm2 is a quarter,
+* gets 8 kohm. The switch sits on the o1 side, where its channel capacitance adds to a node
 * that is already slow. It is wide because o1 is mid-rail: at slow_cold a minimum switch
 * leaves 5 to 10 kohm, and the early zero then pushes the crossover past the output pole.
 xcc_p  zp outp cap_cmim w=31.6u l=31.6u           $ 1.5 pF, sets the sampled noise
 xcc_n  zn outn cap_cmim w=31.6u l=31.6u           $ matches xcc_p
 xrz_p  rzp zp vss rppd w=1u l=10u b=0 m=1         $ 2.7 kohm, zero near the hold crossover
 xrz_n  rzn zn vss rppd w=1u l=10u b=0 m=1         $ matches xrz_p
-xrs_p  o1p rzp vss rppd w=1u l=30u b=0 m=1        $ 8 kohm more in slow mode
-xrs_n  o1n rzn vss rppd w=1u l=30u b=0 m=1        $ matches xrs_p
+xrs_p  o1p rzp vss rppd w=1u l=20u b=0 m=1        $ 5.3 kohm more in slow mode
+xrs_n  o1n rzn vss rppd w=1u l=20u b=0 m=1        $ matches xrs_p
 xrsn_p o1p slowb rzp vss sg13_lv_nmos w=20u l=0.5u  $ under 700 ohm at slow_cold
 xrsp_p o1p slow  rzp vdd sg13_lv_pmos w=40u l=0.5u  $ twice the NMOS
 xrsn_n o1n slowb rzn vss sg13_lv_nmos w=20u l=0.5u  $ matches xrsn_p
