@@ -2,7 +2,7 @@
 
 .subckt bias iref slow slowb vbn vbnc vbp vbpc vcmref vcm1 vdd vss
 
-* Every mirror finger carries 5 uA: NMOS 2.5/2 um, PMOS 5/2 um, output-load NMOS 2.5/1 um.
+* Every mirror finger carries 5 uA: NMOS 2.5/2 um, PMOS 5/2 um.
 * Branches are 20 uA, four fingers of which three are off when slow.
 
 * reference diode, both fingers always on
@@ -24,12 +24,12 @@ xb_n_sw  vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 * NMOS cascode gate
 xc_p_on   vbnc vbp   vdd vdd sg13_lv_pmos w=5u l=2u
 xc_p_sw   vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
-xc_diode  vbnc vbnc  vss vss sg13_lv_nmos w=3u l=2u  $ narrow, so the sinks keep about 0.15 V
+xc_diode  vbnc vbnc  vss vss sg13_lv_nmos w=3u l=2u  $ sized so the sinks keep about 0.15 V
 
 * PMOS cascode gate
 xd_n_on   vbpc vbn   vss vss sg13_lv_nmos w=2.5u l=2u
 xd_n_sw   vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
-xd_diode  vbpc vbpc  vdd vdd sg13_lv_pmos w=8u l=2u  $ narrow, so the top sources keep about 0.2 V
+xd_diode  vbpc vbpc  vdd vdd sg13_lv_pmos w=8u l=2u  $ sized so the top sources keep about 0.2 V
 
 * first-stage common-mode reference, a replica of the output drivers
 xe_n_on   vcm1x vbn   vss vss sg13_lv_nmos w=2.5u l=2u

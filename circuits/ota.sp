@@ -2,16 +2,15 @@
 
 .subckt ota inp inn outp outn cmc cm1 cm1g vcmref vbn vbnc vbp vbpc vcm1 slow slowb trksw trkswb vdd vss
 
-* Mirror fingers at 5 uA: NMOS 2.5/2 um (vbn, cm1), PMOS 5/2 um (vbp), NMOS 2.5/1 um for the
-* output loads (cmc). Threshold moves with finger width in this kit, so each
-* mirror keeps one finger shape.
+* Mirror fingers carry 5 uA: NMOS 2.5/2 um (vbn, cm1, cmc) and PMOS 5/2 um (vbp). Threshold
+* moves with finger width in this kit, so each mirror keeps one finger shape.
 
 * tail, 80 uA
 xtail_on  tail vbp   vdd vdd sg13_lv_pmos w=20u l=2u ng=4      $ 16 fingers, a quarter always on
 xtail_sw  tail vbpsw vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=3  $ off when slow
 
 * input pair
-xin_p  fp inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 1.25 uA/um, gm near 0.8 mS, moderate enough to keep the fast hold margin
+xin_p  fp inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 1.25 uA/um, gm about 0.8 mS
 xin_n  fn inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ matches xin_p
 
 * top sources, 20 uA a side
@@ -21,11 +20,11 @@ xtop_n_on  sn vbp   vdd vdd sg13_lv_pmos w=5u l=2u      $ matches xtop_p_on
 xtop_n_sw  sn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3  $ matches xtop_p_sw
 
 * PMOS cascodes
-xcasp_p  o1p vbpc sp vdd sg13_lv_pmos w=40u l=1u ng=8  $ 1 uA/um, low Vdsat under a high o1
+xcasp_p  o1p vbpc sp vdd sg13_lv_pmos w=40u l=1u ng=8  $ 0.5 uA/um, low Vdsat under o1 at fast
 xcasp_n  o1n vbpc sn vdd sg13_lv_pmos w=40u l=1u ng=8  $ matches xcasp_p
 
 * NMOS cascodes
-xcasn_p  o1p vbnc fp vss sg13_lv_nmos w=20u l=2u ng=4  $ 2 uA/um, wide for a low Vgs over the sink
+xcasn_p  o1p vbnc fp vss sg13_lv_nmos w=20u l=2u ng=4  $ long for gm/gds, 1 uA/um for a low Vgs over the sink
 xcasn_n  o1n vbnc fn vss sg13_lv_nmos w=20u l=2u ng=4  $ matches xcasn_p
 
 * bottom sinks, 60 uA a side, set by the first-stage common-mode loop
@@ -37,7 +36,7 @@ xbot_n_sw  fn cm1gsw vss vss sg13_lv_nmos w=7.5u l=2u ng=3 m=3  $ matches xbot_p
 * output drivers, 100 uA a side
 xdrv_p  outp o1p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10  $ 1.25 uA/um, the density of the vcm1 replica in the bias
 xdrv_n  outn o1n vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10  $ matches xdrv_p
-xload_p_on  outp cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ gate on the CMFB, short for less cmc load
+xload_p_on  outp cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ whole load on the CMFB, for loop gain against the sense caps
 xload_p_sw  outp cmcsw vss vss sg13_lv_nmos w=12.5u l=2u ng=5 m=3  $ off when slow
 xload_n_on  outn cmc   vss vss sg13_lv_nmos w=12.5u l=2u ng=5      $ matches xload_p_on
 xload_n_sw  outn cmcsw vss vss sg13_lv_nmos w=12.5u l=2u ng=5 m=3  $ matches xload_p_sw
@@ -58,7 +57,7 @@ xrsp_p o1p slow  rzp vdd sg13_lv_pmos w=40u l=0.5u  $ twice the NMOS
 xrsn_n o1n slowb rzn vss sg13_lv_nmos w=20u l=0.5u  $ matches xrsn_p
 xrsp_n o1n slow  rzn vdd sg13_lv_pmos w=40u l=0.5u  $ matches xrsp_p
 
-* first-stage common-mode loop, 20 uA
+* first-stage common-mode loop, 20 uA sense tail
 * The sense pair compares o1p and o1n with vcm1 and the diode on cm1 sets the sinks. The sinks
 * take the correction rather than the top sources, because their larger current gives the loop
 * three times the gain and keeps the offset of o1 small.
