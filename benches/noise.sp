@@ -1,8 +1,8 @@
 * Brecyl noise estimate: what C1 stores in tracking and C2 stores in hold and amplify, from .noise
 .include circuits/mdac_core.sp
 
-* A 1 Tohm shunt on every node about halves the time of each operating point at -40 C, where
-* the open switches leave nodes nearly floating. Every node that is measured has its own DC path.
+* A 1 Tohm shunt on every node speeds up the operating point where open switches leave nodes
+* nearly floating. Every node that is measured has its own DC path.
 .option rshunt=1e12
 
 * 0 tracking, 1 hold (C2 samples the output), 2 amplify with dk = 0
