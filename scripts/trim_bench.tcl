@@ -44,11 +44,14 @@ proc ac_gains {header first last} {
     set deck [spice::deck benches/trim_ac.sp $header $netlist]
     set deck [spice::set_param $deck code $first]
     set deck [spice::set_param $deck last_code $last]
+    set name [next_name ac_$first]
+    set path [file join $dir $name.dat]
     file delete [file join $dir gains.dat]
-    spice::run $dir [next_name ac_$first] $deck
+    spice::run $dir $name $deck
+    file rename -force [file join $dir gains.dat] $path
     set gains {}
     set code $first
-    foreach gain [trim::read_gains [file join $dir gains.dat] $first [expr {$last - $first + 1}]] {
+    foreach gain [trim::read_gains $path $first [expr {$last - $first + 1}]] {
         dict set gains $code $gain
         incr code
     }
