@@ -97,7 +97,7 @@ proc spice::set_param {deck name value} {
 proc spice::spiceinit {dir} {
     variable root
     set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [list "set num_threads=1" "set ng_nomodcheck" "set numdgt=10" "setcs sourcepath = ( \$sourcepath '$root' )"]
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "setcs sourcepath = ( \$sourcepath '$root' )"]
     foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
         set path [file join $kit $model]
         if {![file exists $path]} {
