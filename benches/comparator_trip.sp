@@ -26,7 +26,7 @@ bstep index 0 v = max(0, floor((time - tstart + 0.25*{period}) / {period}) - 2)
 bdiff vd 0 v = v(index) < {steps} ? -{vspan} + {vstep}*v(index) : {vspan} - {vstep}*(v(index) - {steps})
 
 * One sub-ADC for each input common mode, its inputs through the hold-phase source impedance
-* and load of the OTA output, its references through 50 ohm and its own clock driver
+* and load of the OTA output, its references through 50 ohm and a pad, and its own clock driver
 .subckt trip_cell vd ckb vrefp_src vrefn_src zsel_src vdd h l cm=0.55
 binp inps 0 v = {cm} + v(vd)/2
 binn inns 0 v = {cm} - v(vd)/2
@@ -36,6 +36,8 @@ cinp inp 0 1p
 cinn inn 0 1p
 rrp vrefp_src vrefp 50
 rrn vrefn_src vrefn 50
+cpadrp vrefp 0 1p
+cpadrn vrefn 0 1p
 rzsel zsel_src zsel 1k
 xck clk ckb vdd 0 sg13g2_inv_2
 xsub inp inn vrefp vrefn clk zsel h hb l lb vdd 0 subadc
