@@ -79,6 +79,7 @@ tran $&tstep $&tstop uic
 linearize
 let half = supply / 2
 
+* Comparisons are written as lt and gt, because > in a control line redirects the output.
 * Each decision must have split the regenerative nodes by 90 % of the supply at tcheck after its
 * edge. A trip point is the middle of the two levels around the changed decision, and the
 * figure is the mean of the two directions.
@@ -88,17 +89,17 @@ foreach cm 040 045 050 055 060 065 070
   let h_last = 0
   let l_last = 0
   let k = 0
-  while k < decisions
+  while k lt decisions
     let sample = floor((first_check + k * period) / tstep + 0.5)
     let level = v(vd)[sample]
     let h_split = abs(v(xcm{$cm}.xsub.xch.outl)[sample] - v(xcm{$cm}.xsub.xch.outr)[sample])
     let l_split = abs(v(xcm{$cm}.xsub.xcl.outl)[sample] - v(xcm{$cm}.xsub.xcl.outr)[sample])
-    if (h_split < 0.9 * supply) | (l_split < 0.9 * supply)
+    if (h_split lt 0.9 * supply) | (l_split lt 0.9 * supply)
       let resolved = 0
     end
-    let h_bit = v(h{$cm})[sample] > half
-    let l_bit = v(l{$cm})[sample] > half
-    if (k > 2) & (k <= steps + 2)
+    let h_bit = v(h{$cm})[sample] gt half
+    let l_bit = v(l{$cm})[sample] gt half
+    if (k gt 2) & (k le steps + 2)
       if (h_last = 0) & h_bit
         let h_up = level - vstep / 2
         let found = found + 1
@@ -108,7 +109,7 @@ foreach cm 040 045 050 055 060 065 070
         let found = found + 1
       end
     end
-    if k > steps + 2
+    if k gt steps + 2
       if h_last & (h_bit = 0)
         let h_down = level + vstep / 2
         let found = found + 1
@@ -134,7 +135,7 @@ foreach cm 040 045 050 055 060 065 070
     echo "h_hysteresis_mv_cm$cm = $&h_hysteresis"
     echo "l_hysteresis_mv_cm$cm = $&l_hysteresis"
   else
-    echo "common mode 0.$cm V: a decision did not resolve, or a comparator did not change exactly once each way"
+    echo "cm$cm: a decision did not resolve, or a comparator did not change exactly once each way"
   end
 end
 .endc
