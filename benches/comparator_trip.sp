@@ -128,8 +128,8 @@ foreach cm 040 045 050 055 060 065 070
   if resolved & (found = 4)
     let h_trip = (h_up + h_down) / 2 * 1000
     let l_trip = (l_up + l_down) / 2 * 1000
-    let h_hysteresis = (h_up - h_down) * 1000
-    let l_hysteresis = (l_up - l_down) * 1000
+    let h_hysteresis = floor((h_up - h_down) * 1e5 + 0.5) / 100
+    let l_hysteresis = floor((l_up - l_down) * 1e5 + 0.5) / 100
     echo "h_trip_mv_cm$cm = $&h_trip"
     echo "l_trip_mv_cm$cm = $&l_trip"
     echo "h_hysteresis_mv_cm$cm = $&h_hysteresis"
