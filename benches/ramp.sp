@@ -1,8 +1,9 @@
 * Brecyl 16-step ramp, converter core with its logic
 * Loose truncation and charge control: the figure is a code step of 64 codes, and the clock
-* generator's staggered edges would otherwise take most of the time points. With reltol=2e-3 and
-* the plain trapezoidal rule, runs stopped with 'timestep too small' at busy clock edges.
-.option xmu=0.45 reltol=1e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
+* generator's staggered edges would otherwise take most of the time points. A little trapezoidal
+* damping (xmu) and the pin pads got typ through edges where runs had stopped with
+* 'timestep too small'. reltol=1e-3 cost about 40 % more CPU and still stopped at fast.
+.option xmu=0.45 reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
