@@ -26,7 +26,7 @@ bstep index 0 v = max(0, floor((time - tstart + 0.25*{period}) / {period}) - 2)
 bdiff vd 0 v = v(index) < {steps} ? -{vspan} + {vstep}*v(index) : {vspan} - {vstep}*(v(index) - {steps})
 
 * One sub-ADC for each input common mode, its inputs through the hold-phase source impedance
-* and load of the OTA output, its references through 50 ohm and its own clock driver
+* and load of the OTA output, its references through 50 ohm and a pad, and its own clock driver
 .subckt trip_cell vd ckb vrefp_src vrefn_src zsel_src vdd h l cm=0.55
 binp inps 0 v = {cm} + v(vd)/2
 binn inns 0 v = {cm} - v(vd)/2
@@ -36,6 +36,8 @@ cinp inp 0 1p
 cinn inn 0 1p
 rrp vrefp_src vrefp 50
 rrn vrefn_src vrefn 50
+cpadrp vrefp 0 1p
+cpadrn vrefn 0 1p
 rzsel zsel_src zsel 1k
 xck clk ckb vdd 0 sg13g2_inv_2
 xsub inp inn vrefp vrefn clk zsel h hb l lb vdd 0 subadc
@@ -77,6 +79,7 @@ tran $&tstep $&tstop uic
 linearize
 let half = supply / 2
 
+* Comparisons are written as lt and gt, because > in a control line redirects the output.
 * Each decision must have split the regenerative nodes by 90 % of the supply at tcheck after its
 * edge. A trip point is the middle of the two levels around the changed decision, and the
 * figure is the mean of the two directions.
@@ -86,17 +89,17 @@ foreach cm 040 045 050 055 060 065 070
   let h_last = 0
   let l_last = 0
   let k = 0
-  while k < decisions
+  while k lt decisions
     let sample = floor((first_check + k * period) / tstep + 0.5)
     let level = v(vd)[sample]
     let h_split = abs(v(xcm{$cm}.xsub.xch.outl)[sample] - v(xcm{$cm}.xsub.xch.outr)[sample])
     let l_split = abs(v(xcm{$cm}.xsub.xcl.outl)[sample] - v(xcm{$cm}.xsub.xcl.outr)[sample])
-    if (h_split < 0.9 * supply) | (l_split < 0.9 * supply)
+    if (h_split lt 0.9 * supply) | (l_split lt 0.9 * supply)
       let resolved = 0
     end
-    let h_bit = v(h{$cm})[sample] > half
-    let l_bit = v(l{$cm})[sample] > half
-    if (k > 2) & (k <= steps + 2)
+    let h_bit = v(h{$cm})[sample] gt half
+    let l_bit = v(l{$cm})[sample] gt half
+    if (k gt 2) & (k le steps + 2)
       if (h_last = 0) & h_bit
         let h_up = level - vstep / 2
         let found = found + 1
@@ -106,7 +109,7 @@ foreach cm 040 045 050 055 060 065 070
         let found = found + 1
       end
     end
-    if k > steps + 2
+    if k gt steps + 2
       if h_last & (h_bit = 0)
         let h_down = level + vstep / 2
         let found = found + 1
@@ -125,14 +128,14 @@ foreach cm 040 045 050 055 060 065 070
   if resolved & (found = 4)
     let h_trip = (h_up + h_down) / 2 * 1000
     let l_trip = (l_up + l_down) / 2 * 1000
-    let h_hysteresis = (h_up - h_down) * 1000
-    let l_hysteresis = (l_up - l_down) * 1000
+    let h_hysteresis = floor((h_up - h_down) * 1e5 + 0.5) / 100
+    let l_hysteresis = floor((l_up - l_down) * 1e5 + 0.5) / 100
     echo "h_trip_mv_cm$cm = $&h_trip"
     echo "l_trip_mv_cm$cm = $&l_trip"
     echo "h_hysteresis_mv_cm$cm = $&h_hysteresis"
     echo "l_hysteresis_mv_cm$cm = $&l_hysteresis"
   else
-    echo "common mode 0.$cm V: a decision did not resolve, or a comparator did not change exactly once each way"
+    echo "cm$cm: a decision did not resolve, or a comparator did not change exactly once each way"
   end
 end
 .endc
