@@ -6,6 +6,7 @@
 .option rshunt=1e12
 .param code = 0
 .param last_code = 63
+.param sweep = 1
 
 * Boosted gate drive of a conducting bootstrapped switch, its gate load shared with the boost capacitor
 .param boost = {0.9*vdd}
@@ -77,6 +78,7 @@ cb1n_w b1n 0 15f
 .csparam vhigh = {vdd}
 .csparam first = {code}
 .csparam last = {last_code}
+.csparam sweep = {sweep}
 
 .control
 set num_threads=1
@@ -91,6 +93,15 @@ echo "output common mode and top plates off by $&offsets V"
 if vecmax(offsets) > 0.01
   echo "trim_ac: operating point off"
   quit 1
+end
+
+* With sweep = 0 the deck stops here and leaves its node voltages, which the bench feeds back as
+* .nodeset lines. Each code's operating point then starts next to its answer and needs a few
+* Newton steps in place of gmin stepping.
+if sweep = 0
+  unlet offsets
+  print all > op_nodes.txt
+  quit 0
 end
 
 * Loop vectors in the constants plot, so every ac plot sees them. A phase more than one degree

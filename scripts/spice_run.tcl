@@ -52,6 +52,31 @@ proc spice::typical_header {text} {
     return [join $out \n]
 }
 
+# Whether a header is a mismatch sample. The title line names the sample and the model sections
+# are the mismatch ones; a header where the two disagree fails.
+proc spice::is_sample {text} {
+    set title [lindex [split $text \n] 0]
+    set named [regexp {^\*.*\msample\s+\d+\s*$} $title]
+    set mismatch [regexp -nocase -line {^\.lib\s.*_mismatch\s*$} $text]
+    if {$named != $mismatch} {
+        error "header: title \"$title\" and model sections disagree on mismatch"
+    }
+    return $named
+}
+
+# Value of a .param that the header sets exactly once
+proc spice::header_param {text name} {
+    set values [regexp -all -inline -nocase -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] != 2} {
+        error "header sets $name [expr {[llength $values] / 2}] times, expected once"
+    }
+    set value [lindex $values 1]
+    if {![string is double -strict $value]} {
+        error "header: $name \"$value\" is not a number"
+    }
+    return $value
+}
+
 proc spice::read_file {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -92,6 +117,42 @@ proc spice::set_param {deck name value} {
         error "deck has [llength $found] lines \".param $name = ...\", expected one"
     }
     return [join $lines \n]
+}
+
+# .nodeset lines from the "name = value" lines that "print all" writes after an operating point.
+# Branch currents and device-internal nodes (names with #) are left out, and so are the nodes
+# that match skip.
+proc spice::nodesets {path {skip {}}} {
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path: cannot read \"$line\""
+        }
+        if {[string first # $name] >= 0 || ($skip ne "" && [regexp $skip $name])} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$path: $name \"$value\" is not a number"
+        }
+        lappend lines ".nodeset v($name)=$value"
+    }
+    if {$lines eq ""} {
+        error "$path: no node voltages"
+    }
+    return [join $lines \n]
+}
+
+# A deck with lines added just ahead of its one .control line
+proc spice::before_control {deck text} {
+    set lines [split $deck \n]
+    set found [lsearch -all -regexp $lines {^\s*\.control\s*$}]
+    if {[llength $found] != 1} {
+        error "deck has [llength $found] .control lines, expected one"
+    }
+    return [join [linsert $lines [lindex $found 0] {*}[split $text \n]] \n]
 }
 
 proc spice::spiceinit {dir} {

@@ -5,7 +5,8 @@
 # shift carries what the .ac cannot see (sampling, charge injection, large-signal gain), which
 # hardly depends on the code. At the corner one transient gives the code-32 and the held-code
 # gains, TRIM changing between the two pairs of conversions, and one .ac session gives all 64
-# codes for the span and the step.
+# codes for the span and the step. Each .ac fixture first solves its operating point once, and
+# every later session starts from it.
 
 set here [file dirname [info script]]
 source [file join $here spice_run.tcl]
@@ -16,6 +17,7 @@ set netlist [spice::env SIGNOFF_NETLIST]
 set corner_header [spice::read_file [spice::env SIGNOFF_HEADER]]
 set typical_header [spice::typical_header $corner_header]
 set runs 0
+set nodesets {}
 
 proc next_name {stem} {
     global runs
@@ -38,10 +40,26 @@ proc transient_gains {header codes} {
     return $gains
 }
 
+# .ac fixture for a header, with the operating point of its first run as .nodeset lines
+# The trim element bottom plates and trim lines move with the code, so they are left free.
+proc ac_deck {header} {
+    global dir netlist nodesets
+    set deck [spice::deck benches/trim_ac.sp $header $netlist]
+    if {![dict exists $nodesets $header]} {
+        set name [next_name op]
+        set path [file join $dir $name.nodes]
+        file delete [file join $dir op_nodes.txt]
+        spice::run $dir $name [spice::set_param $deck sweep 0]
+        file rename -force [file join $dir op_nodes.txt] $path
+        dict set nodesets $header [spice::nodesets $path {(^|\.)e\d+$|^t\d+$}]
+    }
+    return [spice::before_control $deck [dict get $nodesets $header]]
+}
+
 # .ac gains of codes first to last from one session, as a dict of code and gain
 proc ac_gains {header first last} {
-    global dir netlist
-    set deck [spice::deck benches/trim_ac.sp $header $netlist]
+    global dir
+    set deck [ac_deck $header]
     set deck [spice::set_param $deck code $first]
     set deck [spice::set_param $deck last_code $last]
     set name [next_name ac_$first]
@@ -67,11 +85,19 @@ proc typical_gain {code} {
     return [expr {[dict get $typical_ac $code] + $shift}]
 }
 
-# Corner .ac of every code, which at typical also serves the search
-set corner_ac [ac_gains $corner_header 0 63]
+# Span and step at the corner from an .ac of every code, which at typical also serves the search
+# A mismatch sample in slow mode is judged on its trimmed gain alone, so it skips them.
+set sample [spice::is_sample $corner_header]
+set slow [spice::header_param $corner_header slow]
 set typical_ac {}
-if {$corner_header eq $typical_header} {
-    set typical_ac $corner_ac
+if {!$sample || $slow == 0} {
+    set corner_ac [ac_gains $corner_header 0 63]
+    if {$corner_header eq $typical_header} {
+        set typical_ac $corner_ac
+    }
+    lassign [trim::span_step [dict values $corner_ac]] span step
+    puts [format "span_pct = %.5f" $span]
+    puts [format "step_pct = %.5f" $step]
 }
 
 # Production search at typical
@@ -93,10 +119,7 @@ if {$corner_header eq $typical_header} {
 } else {
     lassign [transient_gains $corner_header [list 32 $code]] untrimmed held
 }
-lassign [trim::span_step [dict values $corner_ac]] span step
 
 puts "trim_code = $code"
 puts [format "untrimmed_error_pct = %.5f" [expr {abs($untrimmed - 2.0) / 2.0 * 100}]]
 puts [format "trimmed_error_pct = %.5f" [expr {abs($held - 2.0) / 2.0 * 100}]]
-puts [format "span_pct = %.5f" $span]
-puts [format "step_pct = %.5f" $step]

@@ -67,4 +67,63 @@ test param-two-matches {a deck that sets the parameter twice fails} -body {
     spice::set_param "$deck\n.param code = 40" code 17
 } -returnCodes error -result {deck has 2 lines ".param code = ...", expected one}
 
+# mismatch samples and header parameters
+test sample-named {a header titled as a sample, with mismatch sections, is a sample} -body {
+    spice::is_sample [header header_typ_sample.spice]
+} -result 1
+
+test sample-corner {a corner header is not a sample} -body {
+    spice::is_sample [header header_slow_cold.spice]
+} -result 0
+
+test sample-title-only {a sample title over nominal sections fails} -body {
+    spice::is_sample [string map {_mismatch ""} [header header_typ_sample.spice]]
+} -returnCodes error -result {header: title "* typ sample 3" and model sections disagree on mismatch}
+
+test sample-sections-only {mismatch sections under a corner title fail} -body {
+    spice::is_sample [string map {"sample 3" "slow=0.0"} [header header_typ_sample.spice]]
+} -returnCodes error -match glob -result {header: title "* typ slow=0.0" and model sections disagree*}
+
+test header-param-slow {the mode of a slow header is read} -body {
+    list [spice::header_param [header header_slow_cold.spice] slow] \
+        [spice::header_param [header header_typ_sample.spice] slow]
+} -result {1.0 0.0}
+
+test header-param-missing {a header without the parameter fails} -body {
+    spice::header_param [string map {".param slow=0.0" ""} [header header_typ_sample.spice]] slow
+} -returnCodes error -result {header sets slow 0 times, expected once}
+
+test header-param-garbled {a parameter that is not a number fails} -body {
+    spice::header_param [string map {slow=0.0 slow=fast} [header header_typ_sample.spice]] slow
+} -returnCodes error -result {header: slow "fast" is not a number}
+
+# nodesets from an operating point
+test nodesets-read {node voltages become nodesets, without branches, internal nodes or skipped ones} -body {
+    split [spice::nodesets [file join $cases nodes.txt] {(^|\.)e\d+$|^t\d+$}] \n
+} -result {{.nodeset v(b1p)=5.4367640079e-01} {.nodeset v(xcore.xhalfp.nb)=3.0000012000e-01}}
+
+test nodesets-no-skip {without a skip pattern every node is kept} -body {
+    llength [split [spice::nodesets [file join $cases nodes.txt]] \n]
+} -result 4
+
+test nodesets-garbled {a voltage that is not a number fails} -body {
+    spice::nodesets [file join $cases nodes_garbled.txt]
+} -returnCodes error -match glob -result {*xcore.xhalfp.nb "0.3.0" is not a number}
+
+test nodesets-empty {a file without voltages fails} -body {
+    spice::nodesets [file join $cases nodes_empty.txt]
+} -returnCodes error -match glob -result {*no node voltages}
+
+test nodesets-missing {a missing file fails} -body {
+    spice::nodesets [file join $cases no_such_nodes.txt]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test before-control {lines go just ahead of the .control line} -body {
+    split [spice::before_control "* title\nr1 a 0 1\n.control\nop\n.endc" ".nodeset v(a)=1"] \n
+} -result {{* title} {r1 a 0 1} {.nodeset v(a)=1} .control op .endc}
+
+test before-control-none {a deck without a .control line fails} -body {
+    spice::before_control "* title\nr1 a 0 1" ".nodeset v(a)=1"
+} -returnCodes error -result {deck has 0 .control lines, expected one}
+
 cleanupTests

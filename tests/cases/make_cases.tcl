@@ -159,3 +159,25 @@ level_log levels.log $lines
 level_log levels_missing.log [lreplace $lines 1 1]
 level_log levels_garbled.log [lreplace $lines 3 3 "output_common_mode 3 = 0.54.7"]
 level_log levels_twice.log [linsert $lines 2 "output_common_mode 0 = 0.5500"]
+
+# Node voltages as "print all" writes them after an operating point
+proc node_file {name lines} {
+    global here
+    set channel [open [file join $here $name] w]
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+}
+
+set lines {
+    "b1p = 5.4367640079e-01"
+    "bgb1p#branch = -4.017324431e-10"
+    "t3 = 1.2000000000e+00"
+    "xcore.xhalfp.e3 = 7.9949963078e-01"
+    "xcore.xhalfp.nb = 3.0000012000e-01"
+    "xcore.xota.xin_p.n1#gp = 4.1000000000e-01"
+}
+node_file nodes.txt $lines
+node_file nodes_garbled.txt [lreplace $lines 4 4 "xcore.xhalfp.nb = 0.3.0"]
+node_file nodes_empty.txt {}
