@@ -16,7 +16,11 @@ set area_ff_um2 1.5
 set edge_ff_um  0.04
 set grid_um     0.005
 set width_um    2.2
-set bridge_um   6.08
+
+# The bridge sets the ratio of an element to the Ceff step it makes, near 6 here. In the typical
+# mismatch samples the step error grows with that ratio well beyond the 1 %/sqrt(area) of the
+# element alone, so larger elements behind a smaller bridge match worse, not better.
+set bridge_um   6.40
 
 # Bridge node load besides the MIM plates: the 20 fF wire estimate of circuits/mdac.sp and the
 # reset switch's drain. The 0.7 fF of the drain was fitted to the schematic's .ac at typical.
@@ -44,7 +48,7 @@ if {$full >= $bridge_ff} {
 set sum_ff [expr {$full * ($bridge_ff + $bridge_parasitic_ff) / ($bridge_ff - $full)}]
 set ratio [expr {($bridge_ff + $sum_ff + $bridge_parasitic_ff) / $bridge_ff}]
 
-set lines [list [format "xcb nb b1 cap_cmim w=%.2fu l=%.2fu mm_ok=1 ; %.1f fF, elements near 8 fF for matching" \
+set lines [list [format "xcb nb b1 cap_cmim w=%.2fu l=%.2fu mm_ok=1 ; %.1f fF" \
     $bridge_um $bridge_um $bridge_ff]]
 set smallest {}
 set largest {}
