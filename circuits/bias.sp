@@ -37,6 +37,10 @@ xe_n_sw   vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 xe_c      vcm1 vbnc vcm1x vss sg13_lv_nmos w=20u l=2u ng=4  $ OTA cascode copy, vcm1 sits high at fast
 xe_diode  vcm1 vcm1  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2  $ a fifth of a driver, all fingers on like the drivers
 
+* CMFB reference diode, fed by the OTA from its first-stage outputs
+xf_n_on   vcmref vcmref   vss vss sg13_lv_nmos w=2.5u l=2u        $ output-load finger
+xf_n_sw   vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
+
 * slow-mode finger switches
 xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u     $ static, any Ron will do
 xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u     $ minimum, static pull-up
@@ -44,6 +48,8 @@ xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u     $ static, any Ron
 xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u     $ minimum, static pull-down
 xsw_ir_pass  irefsw slowb iref vss sg13_lv_nmos w=1u l=0.13u   $ static, any Ron will do
 xsw_ir_off   irefsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
+xsw_cr_pass  vcmrefsw slowb vcmref vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
+xsw_cr_off   vcmrefsw slow  vss vss sg13_lv_nmos w=1u l=0.13u     $ minimum, static pull-down
 
 * estimated wire loads
 cw_vbn    vbn    vss 20f
@@ -51,5 +57,5 @@ cw_vbp    vbp    vss 20f
 cw_vbnc   vbnc   vss 5f
 cw_vbpc   vbpc   vss 5f
 cw_vcm1   vcm1   vss 10f
-cw_vcmref vcmref vss 10f  $ vcmref itself is made in the OTA
+cw_vcmref vcmref vss 10f
 .ends bias

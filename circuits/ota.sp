@@ -75,18 +75,11 @@ xmo_sw   cm1 mssw vdd vdd sg13_lv_pmos w=5u l=1u ng=2 m=3
 xcm1_on  cm1 cm1   vss vss sg13_lv_nmos w=2.5u l=2u       $ sink finger as a diode
 xcm1_sw  cm1 cm1sw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 
-* CMFB reference, one driver finger a side into four load fingers
-* The fingers sit at about VCM as in the output stage: the load's drain is vcmrefd and its gate
-* is 34 kohm lower, where xshift_n takes the 5 uA that xshift_p puts in. A diode here would sit
-* 0.15 to 0.2 V low, which costs 5 to 8 mV of output common mode.
-xref_p  vcmrefd o1p vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
-xref_n  vcmrefd o1n vdd vdd sg13_lv_pmos w=8u l=0.5u  $ matches xref_p
-xrl_on  vcmrefd vcmref   vss vss sg13_lv_nmos w=2.5u l=2u      $ output-load finger
-xrl_sw  vcmrefd vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u m=3  $ off when slow
-xshift  vcmrefd vcmref vss rppd w=0.5u l=64u b=0 m=1
-xcshift vcmrefd vcmref cap_cmim w=18.3u l=18.3u  $ keeps the reference loop a diode at high frequency
-xshift_p vcmrefd vbp vdd vdd sg13_lv_pmos w=5u l=2u
-xshift_n vcmref  vbn vss vss sg13_lv_nmos w=2.5u l=2u
+* CMFB reference current, a fifth of one driver into the load-finger diode in the bias
+* Taking it from o1p and o1n rather than from a bias replica keeps any offset of o1 out of the
+* output common mode.
+xref_p  vcmref o1p vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
+xref_n  vcmref o1n vdd vdd sg13_lv_pmos w=8u l=0.5u  $ matches xref_p
 
 * first-stage outputs shorted while tracking
 xtrk_n  o1p trksw  o1n vss sg13_lv_nmos w=2u l=0.13u  $ o1 sits mid-rail, so both halves
@@ -99,8 +92,6 @@ xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron 
 xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
 xsw_cm_pass  cmcsw slowb cmc vss sg13_lv_nmos w=1u l=0.13u    $ small, to keep charge off cmc
 xsw_cm_off   cmcsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
-xsw_cr_pass  vcmrefsw slowb vcmref vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
-xsw_cr_off   vcmrefsw slow  vss vss sg13_lv_nmos w=1u l=0.13u     $ minimum, static pull-down
 xsw_c1_pass  cm1gsw slowb cm1g vss sg13_lv_nmos w=1u l=0.13u  $ static, any Ron will do
 xsw_c1_off   cm1gsw slow  vss vss sg13_lv_nmos w=1u l=0.13u   $ minimum, static pull-down
 xsw_d1_pass  cm1sw slowb cm1 vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron will do
@@ -122,5 +113,4 @@ cw_inn  inn  vss 3f
 cw_tail tail vss 5f
 cw_cmc  cmc  vss 3f
 cw_cm1  cm1  vss 3f
-cw_vcmrefd vcmrefd vss 5f
 .ends ota
