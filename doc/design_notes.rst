@@ -87,15 +87,107 @@ Ramp runs that stop early
 
 With trapezoidal integration and the loose truncation and charge tolerances, four of the eight
 ramp runs of the first full sign-off stopped with "timestep too small": fast and slow_cold in
-slow mode within the first 20 ns of the supply ramp, typical in slow mode at 18 us and slow in
-fast mode at 8 us. The same start-up passed with gear integration at those settings, in a short
-trial at fast in slow mode. The ramp row is open until the runs complete at every corner.
+slow mode within the first 20 ns of the 50 ns supply ramp, typical in slow mode at 18 us and slow
+in fast mode at 8 us. Every converter deck now brings the supply up in one clock period, which
+ran clean at the corners where the 50 ns ramp had stopped.
 
 Code errors of 32 to 96 codes
 -----------------------------
 
-The ramp at typical is monotonic, but levels 12 and 15 convert 32 and 8 codes high, and at the
-fast corner levels 2 and 3 both convert to 256, 96 codes above level 2. An error of 32 codes or
-more is a digit decision that the redundancy did not absorb, so one residue left the plus or minus
-Vref range or one DAC level was wrong in that cycle. The cause has not been found yet. The
-real-number model and its agreement row will locate it.
+The first ramp at typical converted levels 12 and 15 32 and 8 codes high, and at the fast corner
+levels 2 and 3 both gave 256. A cycle-by-cycle probe against an ideal 1.5-bit stage found two
+timing faults of the plan. In cycles 2 to 9 the comparators fired 0.38 ns after C2 was
+reconnected to the output, into a kick of 0.18 V, so a held -0.371 V was read as -0.194 V. In
+cycle 1 the first digit was latched on the C1 bottom plates after the input switches had opened,
+while charge injection pulled their common mode from 0.55 to 0.41 V, which moved the L trip point
+by 0.1 V. The comparators now latch at the end of every phase 1, after the C2 top-plate switch
+has opened and before its bottom-plate switch opens, and d1 is taken from the held sample like
+every other digit.
+
+Folded cascode without headroom
+-------------------------------
+
+The boosted folded cascode held 65.9 dB at mid-swing at the slow corner but 27.9 dB at 0.5 V
+differential, because outputs at 0.30 and 0.80 V put both cascodes in triode at 1.08 V and
+125 C. Its boosters crossed at 19 to 34 MHz, below the loop bandwidth, so the residue rang, and
+they took 27 to 33 degrees from the CMFB loop. The OTA is now two stages: a PMOS-input folded
+cascode without boosters, whose output sits near VDD minus a PMOS Vsg, and a PMOS common-source
+stage with an NMOS current-source load, so each output has one device at each rail.
+
+Output common mode of the switched-capacitor CMFB
+-------------------------------------------------
+
+The switched-capacitor CMFB has no integrator. In steady state the output common mode is off
+VCM by exactly the difference between the gate level that the output loads need and the
+reference level VCMREF. A static copy of the output stage in the bias gave -16 to -27 mV once
+the first-stage offset was added. The reference current is now taken from the first-stage
+outputs through one driver finger on each side into a load-finger diode, which brought the
+error to -5 to -8 mV.
+
+First-stage common-mode offset
+------------------------------
+
+The first-stage common-mode loop left the first-stage outputs 10 to 22 mV off their reference,
+because the two sides of its sense pair had unequal drain voltages and its mirrors carried
+systematic errors. A dummy diode on the reference side, and the correction moved from the top
+sources to the sinks, which carry three times the current and so give three times the loop
+gain, brought it under 13 mV.
+
+Nulling resistor switch
+-----------------------
+
+The segment of the nulling resistor that is shorted in fast mode first had a minimum
+transmission gate at the first-stage output, near mid-rail. At slow_cold it measured 4.6 to
+11 kohm, the zero moved down, and the hold loop crossed at 78 MHz with 31 degrees. A gate of
+20 and 40 um on the first-stage side of the resistor, about 600 ohm, fixed it. Raising the
+resistor four or five times in slow mode left 41 to 51 degrees in hold at fast and slow_cold,
+because the lower zero lifts the crossover, so it rises three times (2.7 to 8 kohm).
+
+Bias current at fast
+--------------------
+
+The bias mirrors run at high drain voltage at the fast corner and gave 15 to 20 % more current
+than nominal, which put the OTA at 447 uA against 450 uA. The mirror from the reference to the
+PMOS bias line is 4 um long now, and the OTA draws 423 uA there.
+
+Unboosted switch in the static trim deck
+----------------------------------------
+
+In a static analysis nothing boosts the bootstrapped switch on the C1 bottom plate. Its gate
+settles where leakage leaves it, so at slow_cold the switch added megohms to the feedback path
+and the phase at 10 kHz was 16.7 degrees away from 180. The static decks now drive the gate of
+every conducting bootstrapped switch at its input plus 0.9 VDD, through the switch's inner node
+(``xcore.xswb1p.g``), and the trim deck stops when the phase is more than 1 degree from 180.
+
+Printed precision of the trim gains
+-----------------------------------
+
+``echo`` printed the residue gains to six digits, which rounds a trim step to 1 % of itself, so
+a flat profile of steps looked like 0.0480 to 0.0490 %. The gains now go through ``wrdata`` and
+``print`` at ten digits. At full precision the steps at typical are 0.04857 to 0.04886 %.
+
+Decision window
+---------------
+
+With two delay cells between the comparator edge and the end of phase 1, the last bit at
+slow_cold resolved 0.67 ns after the edge while phase 1 ended after 0.65 ns, and at fast the
+window was 0.4 ns against decisions of up to 0.5 ns. Four cells now give 2.0 ns at slow_cold and
+1.0 ns at fast, against a 1 mV decision time of 1.02 ns at slow_cold.
+
+Start of tracking
+-----------------
+
+When the logic raised its track request at the rising clock that starts cycle 10, the request
+and the fall of the early phase 2 both arrived about 0.3 ns after the clock edge, so tracking
+could start in phase 1 of cycle 10 and overwrite the last bit before it was latched. The request
+now rises at the falling clock of cycle 10, a latch in the clock generator waits for the next
+early phase 2, and the C2 top-plate switch and the DAC select are gated by the request too,
+because conv falls just after phase 2 starts.
+
+Reference pins without capacitance
+----------------------------------
+
+The 50 ohm reference sources of the converter bench drove pins that carried only a few fF, and
+the fast corner stopped at 2.64 us with "trouble with node vrefp". Every reference and input pin
+of the bench now carries a 1 pF pad capacitance, as a package pin does.
+

@@ -8,6 +8,11 @@ have overlapping ranges, and digital correction absorbs their offset. The residu
 by a 6-bit trim on the feedback capacitor, reached through a bridge capacitor because one trim step
 is smaller than the smallest MIM capacitor.
 
+The OTA has two stages: a PMOS-input folded cascode without gain boosters, whose common mode is
+held by a loop of its own, and a PMOS common-source output stage with an NMOS current-source load,
+Miller-compensated with 1.5 pF a side through a poly nulling resistor. The output common mode is
+held at VCM by a switched-capacitor CMFB.
+
 The analog circuit is hand-written SPICE on sg13_lv MOS and cap_cmim. The sequencer, the digit
 correction and the trim decoder are synthesisable SystemVerilog, which runs inside the transistor
 benches through ngspice's d_cosim and Icarus.
@@ -17,7 +22,7 @@ benches through ngspice's d_cosim and Icarus.
  INP/INN --> | input switches --> C1 (31 units + bridged 63-element trim)      |
              |                      |  C2 (32 units) <-- VREFP / VCM / VREFN    |
              |                      v                                           |
-             |          folded-cascode OTA + switched-capacitor CMFB  --> residue|
+             |    two-stage Miller OTA + switched-capacitor CMFB  --> residue    |
              +----------------------------------------------------------------+
                    | C1 bottom plates                  ^ DAC selects
                    v                                   |
@@ -41,6 +46,27 @@ benches through ngspice's d_cosim and Icarus.
 | SLOW | digital in | quarter bias |
 | TRIM[5:0] | digital in | feedback trim code, 32 is mid-scale |
 | DOUT[9:0], VALID | digital out | code, valid during cycle 11 |
+
+## Timing
+
+Phase 1 is CLK high and phase 2 is CLK low. A conversion starts at the rising CLK that ends
+cycle 11: the top plates open first, then the input switches one delay cell later, and then C1
+goes into feedback and holds the sample. At the end of every phase 1 the C2 top-plate switch opens
+first, the comparator clock rises one delay cell later and the comparators latch on the held
+output, and four cells after that phase 1 ends, which opens C2's bottom-plate switch and the CMFB's
+phase-1 switches. After the non-overlap gap the DAC takes the latched digits for the amplify
+phase. No switch on a comparator input moves while the comparators decide. The comparator clock
+stays high through phase 2 and resets the comparators when the next phase 1 starts, while their
+SR latches keep the digit. The logic reads each digit at the rising CLK that ends its phase 2.
+
+| Cycle | Phase 1 | Phase 2 |
+|---|---|---|
+| 1 | C1 holds the sample, C2 samples the output, d1 latched at the end | amplify with d1 |
+| 2 to 9 | C1 holds the residue, C2 samples it, dk latched at the end | amplify with dk |
+| 10 | C1 holds r9, b10 latched with the zero threshold at the end | track |
+| 11 | track (first-stage and output nodes shorted, trim bridge reset) | track |
+
+DOUT and VALID are presented during cycle 11, one frame after the sampling instant.
 
 ## Results
 
