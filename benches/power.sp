@@ -1,7 +1,8 @@
 * Brecyl supply power over two conversions after a settling one
 * Loose truncation and charge control: the figure is an average current, and the clock
 * generator's staggered edges would otherwise take most of the time points.
-.option reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
+* Damping, iterations and node shunts as in the ramp, which stopped without them at clock edges.
+.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13 rshunt=1e12
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}

@@ -1,9 +1,10 @@
 * Brecyl 16-step ramp, converter core with its logic
 * Loose truncation and charge control: the figure is a code step of 64 codes, and the clock
-* generator's staggered edges would otherwise take most of the time points. A little trapezoidal
-* damping (xmu) and the pin pads got typ through edges where runs had stopped with
-* 'timestep too small'. reltol=1e-3 cost about 40 % more CPU and still stopped at fast.
-.option xmu=0.45 reltol=2e-3 itl4=40 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13
+* generator's staggered edges would otherwise take most of the time points.
+* Runs stopped with "timestep too small, cause unrecorded" at clock edges. A little trapezoidal
+* damping (xmu), 100 iterations a time point, a 1 Tohm shunt on every node and the pin pads got
+* the fast corner through; reltol=1e-3 cost about 40 % more CPU and still stopped there.
+.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13 rshunt=1e12
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}

@@ -191,3 +191,54 @@ The 50 ohm reference sources of the converter bench drove pins that carried only
 the fast corner stopped at 2.64 us with "trouble with node vrefp". Every reference and input pin
 of the bench now carries a 1 pF pad capacitance, as a package pin does.
 
+Trim steps on mismatch samples
+------------------------------
+
+On six mismatch samples the largest trim step reached 0.0507 % against 0.05 %, although one
+element's own mismatch is only about 0.45 % of a step. Runs with the MIM and the MOS mismatch
+apart showed a step spread of 0.65 to 0.86 % from the MIM alone. That spread grew with the ratio
+of the bridge capacitor to the elements (0.72, 0.87 and 1.09 % at ratios of 5.5, 10.4 and 17.8),
+not with the element area, so larger elements behind a smaller bridge would have matched worse.
+The bridge is now 62.5 fF with elements of 4.5 to 5.1 fF (ratio 6.2), which brought five of the
+six samples under 0.05 %. The mechanism behind the ratio dependence was not identified.
+
+Operating points of the trim sweep
+----------------------------------
+
+Each code of the 64-code .ac sweep needs its own operating point, and each fell back to dynamic
+gmin stepping at 4 to 5 CPU-s. The bench now solves the operating point once and hands it to the
+sweep as ``.nodeset`` lines, leaving free only the nodes that move with the code, which takes
+about 0.7 s a code for the same gains (within 2e-9).
+
+Output common mode after power-up and with a large residue
+----------------------------------------------------------
+
+The settling and trim decks start from zero charge, and with 50 fF refresh capacitors the
+output common mode fell by only a factor of 0.74 a phase, so it was still 12.8 mV off VCM at
+the end of the measured amplify phase at slow. The refresh capacitors are now 100 fF (a factor
+of about 0.55 a phase). A large residue also lifts the output common mode by 5 to 15 mV, because
+2 pF of load gates on the CMFB node against 200 fF of sense capacitance leave the continuous
+part of the CMFB loop only about 10 dB of gain. Shorter load devices raised that gain, but the
+first-stage common-mode loop then fell to 41 degrees, so the loads stay 2 um long. A reference
+whose load fingers sit at the output level removed the static offset of -5 to -8 mV, but it was
+taken out again because the offset partly cancelled the swing-dependent shift.
+
+Settling at the slow corner
+---------------------------
+
+The residue misses 244 uV at the slow corner in fast mode. The input pair runs in weak inversion
+from a constant reference current, so its gm falls as 1/T and the amplify crossover at 125 C is
+about 0.55 of that at -40 C, while the hold margin at the fast corner limits how far the pair
+can be widened. Three attempts are recorded:
+
+#. The first cut, a folded cascode with gain boosters: 1281 uV, the boosters crossing below the
+   loop bandwidth (first sign-off run of the first cut).
+#. The two-stage OTA with a 32 um input pair and 50 fF refresh capacitors: 495 uV, with the
+   amplify loop crossing at 14.8 MHz.
+#. A 40 um pair and 100 fF refresh capacitors: 502 uV. A 64 um pair reached 236 uV but left 55
+   degrees in hold at the fast corner, and 44 and 48 um pairs gave 59 and 58 degrees. A longer
+   or larger nulling resistor and wider drivers did not restore the margin.
+
+A tail current with a PTAT share, or cascode compensation that raises the output pole, are the
+levers left. The row stays open with its best figure.
+

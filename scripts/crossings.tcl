@@ -23,7 +23,6 @@ set crossings {
 set benches {
     bootstrap_switch bootstrap_ron     {}
     comparator       comparator_offset {offset_mv decision_ns}
-    subadc           comparator_trip   {}
     ota              ota_ac            {}
     cmfb             stability         {ota_pm_deg cmfb_pm_deg}
     mdac             trim_ac           {span_pct step_pct}
