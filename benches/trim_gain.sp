@@ -24,6 +24,11 @@ vcm vcm_src 0 0.55
 rrp vrefp_src vrefp 50
 rrn vrefn_src vrefn 50
 rcm vcm_src vcm 50
+* Pad capacitance of the reference pins, as in the converter bench. Without it a sample in slow
+* mode stopped during the supply ramp with "trouble with node vrefp".
+cpadrp vrefp 0 1p
+cpadrn vrefn 0 1p
+cpadcm vcm 0 1p
 iref vddb iref 10u
 vslow slow_src 0 {slow*vdd}
 rslow slow_src slowin 1k

@@ -10,8 +10,8 @@ xtail_on  tail vbp   vdd vdd sg13_lv_pmos w=20u l=2u ng=4      $ 16 fingers, a q
 xtail_sw  tail vbpsw vdd vdd sg13_lv_pmos w=20u l=2u ng=4 m=3  $ off when slow
 
 * input pair
-xin_p  fp inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=5  $ 1 uA/um, wider than the sources for gm at 125 C
-xin_n  fn inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=5  $ matches xin_p
+xin_p  fp inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 1.25 uA/um; 40 um lost the hold margin at fast with the smaller trim network
+xin_n  fn inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ matches xin_p
 
 * top sources, 20 uA a side
 xtop_p_on  sp vbp   vdd vdd sg13_lv_pmos w=5u l=2u      $ strongly inverted, low gm against the pair

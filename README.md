@@ -113,16 +113,35 @@ The project needs `signoff`, the sign-off command of this workplace, together wi
 Icarus Verilog 13, tclsh with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last
 line reads `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
-Convert the 16-step ramp at the typical corner and print its codes:
+Convert the 16-step ramp at the typical corner in fast mode and print its codes, the least code
+step and the largest error from the ideal code 32 + 64 j:
 
-    make && signoff sim signoff/brecyl.toml ramp --corner typ --at slow=0
+    make ramp
+
+It takes about 20 CPU-minutes. The bench's run folder is
+`build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`. The exit
+status is that of `signoff sim`, which judges every row that the ramp bench feeds. The row
+model_agreement has no figure until the real-number model exists, so `make ramp` reports it as not
+measured and exits non-zero even when the codes are right; read the printed codes and the rows ramp_typ and ramp instead.
+The bench itself fails, and prints no figure, when a code is missing or when the output common
+mode at the end of any conversion's first phase 1 is more than 10 mV off VCM.
 
 Run the tests (the Tcl measurements and the logic self-check):
 
     make test
 
-`bash .ci/run` builds everything, runs the tests and then `signoff run` on every configuration in
-`signoff/`.
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold,
+fast and hot at low supply, MOS against passive corners), outside CI:
+
+    make crossings JOBS=2
+
+The table goes to `build/crossings/table.txt`; the recorded one is in `doc/crossings.rst`.
+`make comparator` runs the comparators' trip points against input common mode at every corner
+(about 30 CPU-minutes a corner).
+
+`bash .ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on
+every configuration in `signoff/`, and prints the CPU time of each sign-off run. The whole
+sign-off must stay under 300 CPU-minutes as printed on an 8-core machine.
 
 ## Layout of the repository
 
@@ -131,7 +150,7 @@ Run the tests (the Tcl measurements and the logic self-check):
 | circuits/ | one SPICE subcircuit a block, plus `mdac_core.sp` and `adc_core.sp` above them |
 | rtl/ | sequencer, correction, trim decoder and the d_cosim wrapper |
 | benches/ | ngspice testbenches, one a specification row |
-| scripts/ | Tcl: ramp and trim benches, their measurements, the trim element generator |
+| scripts/ | Tcl: ramp and trim benches, their measurements, the trim element generator, the crossing runner |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | tcltest cases and the logic self-check, inputs in `tests/cases/` |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, crossing runs |
