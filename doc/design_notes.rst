@@ -242,3 +242,56 @@ can be widened. Three attempts are recorded:
 A tail current with a PTAT share, or cascode compensation that raises the output pole, are the
 levers left. The row stays open with its best figure.
 
+Converter runs that stop at clock edges
+---------------------------------------
+
+Converter transients with the logic in d_cosim stop with "timestep too small, cause unrecorded",
+mostly 1 to 4 ns after a falling clock edge, where the comparators decide and phase 1 ends, and
+sometimes during the supply ramp. "Cause unrecorded" means that no node failed the convergence
+test, so the step was cut for a device's own convergence flag or for the event iteration of the
+XSPICE bridges. The stops are deterministic: a copy of a stopped run stops at the same time
+point. Attempts recorded:
+
+#. One-clock supply ramp, trapezoidal damping (xmu = 0.45) and 1 pF pads on the reference and
+   input pins: typical in fast mode completed with the first two-stage OTA; the fast corner
+   stopped at 2.64, 5.09 and 14.82 us, at reltol 2e-3 and 1e-3.
+#. The same with a 1 Tohm shunt on every node (``rshunt``): the fast corner stopped at 21.6 us,
+   and with a print step four times longer at 60 ns.
+#. The same with 100 iterations a time point (``itl4``): the fast corner completed in both
+   modes and typical in fast mode completed, with codes within 1 of 32 + 64 j, but slow and
+   slow_cold in both modes and typical in slow mode stopped (sign-off run of 2026-12-21). On
+   the stop of slow in fast mode at 3.0 us, a larger gmin and reltol = 1e-3 stopped as well,
+   while gear integration and tighter absolute tolerances (abstol 1e-12, vntol 1e-6,
+   chgtol 1e-14) ran past it; neither was run to the end, so neither is in the decks yet.
+
+The start-up deck stops the same way at slow_cold during its 1 us supply ramp, which fails the
+row startup that the first cut met.
+
+Common mode after a large step at slow_cold
+-------------------------------------------
+
+At slow_cold in fast mode the output common mode is 36 to 49 mV below VCM at the end of the
+first hold of the residue-gain transient and 45 mV below it at the end of the settling bench's
+amplify phase, while the static decks at that corner hold it within 10 mV and slow mode holds
+it within 1 mV. More warm-up cycles made it worse (49 mV with four more), so it is not a
+start-up transient. The benches stop at their common-mode check there, which leaves the rows
+gain_untrimmed and gain_trimmed, met in the first cut, without a figure at slow_cold. The
+swing-dependent shift of the output common mode (see the CMFB entry above) is the suspected
+cause; the continuous part of the CMFB loop needs more gain at -40 C.
+
+Input pair against the hold margin
+----------------------------------
+
+The smaller trim network (62.5 fF bridge, elements near 5 fF) lowered the load on the top
+plates, which raised the feedback factor in hold. With the 40 um input pair the hold margin at
+the fast corner fell from 60.1 to 58.5 degrees in the sign-off run. The pair is 32 um again,
+which gave 61.3 degrees there at the cost of settling at slow (about 495 uV against 434 uV).
+
+Lower-case paths for the logic image
+------------------------------------
+
+ngspice folds a deck to lower case outside a few quoted forms, and the ``sim_args`` path of the
+d_cosim model is folded too, so a project folder with capital letters in its path gives
+"Unable to open input file" and a converter run with no logic. The project must sit under a
+lower-case path.
+
