@@ -183,12 +183,22 @@ proc spice::run {dir name deck} {
     if {$status} {
         error "ngspice failed on $deck_path: $message"
     }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|no such vector|meas.*failed} $line]} {
-            error "ngspice reported '$line' in $log_path"
-        }
+    set bad [log_error $log]
+    if {$bad ne ""} {
+        error "ngspice reported '$bad' in $log_path"
     }
     return $log
+}
+
+# First line of an ngspice log that reports an error, or nothing. A figure whose name starts
+# with "error" (error_uv) is not an error line.
+proc spice::log_error {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation interrupted|timestep too small|no such vector|meas.*failed} $line]} {
+            return $line
+        }
+    }
+    return ""
 }
 
 # Values printed by the deck as "name = number"

@@ -126,4 +126,16 @@ test before-control-none {a deck without a .control line fails} -body {
     spice::before_control "* title\nr1 a 0 1" ".nodeset v(a)=1"
 } -returnCodes error -result {deck has 0 .control lines, expected one}
 
+test log-error-line {an ngspice error line is found} -body {
+    spice::log_error "Circuit: x\nError: no such vector v(out)\nerror_uv = 3"
+} -result {Error: no such vector v(out)}
+
+test log-error-figure {a figure named error_uv is not an error} -body {
+    spice::log_error "cm_error = 1e-3\nerror_uv = 2.5\n"
+} -result {}
+
+test log-error-timestep {a stopped transient is found} -body {
+    spice::log_error "doAnalyses: TRAN:  Timestep too small; time = 1e-6"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-6}
+
 cleanupTests
