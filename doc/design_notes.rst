@@ -239,8 +239,9 @@ can be widened. Three attempts are recorded:
    degrees in hold at the fast corner, and 44 and 48 um pairs gave 59 and 58 degrees. A longer
    or larger nulling resistor and wider drivers did not restore the margin.
 
-A tail current with a PTAT share, or cascode compensation that raises the output pole, are the
-levers left. The row stays open with its best figure.
+The pair went back to 32 um for the hold margin (see below), and the CI run of 2026-12-21 gave
+644 uV at slow in fast mode. A tail current with a PTAT share, or cascode compensation that
+raises the output pole, are the levers left. The row stays open with its best figure.
 
 Converter runs that stop at clock edges
 ---------------------------------------
@@ -294,4 +295,73 @@ ngspice folds a deck to lower case outside a few quoted forms, and the ``sim_arg
 d_cosim model is folded too, so a project folder with capital letters in its path gives
 "Unable to open input file" and a converter run with no logic. The project must sit under a
 lower-case path.
+
+Residue-gain transients stopped at the supply ramp
+--------------------------------------------------
+
+The residue-gain transient stopped with "timestep too small, trouble with node vrefp" during its
+one-clock supply ramp on three runs of the CI run of 2026-12-21 (fast in slow mode, and mismatch
+sample 6 in both modes), although 1 pF pads on the reference pins had removed the same stop on
+sample 3 of the run before. A stopped transient voids the whole trim run, so the span and step
+that the run had already printed are lost too.
+
+Planted cascode fault
+---------------------
+
+The cascode-length patch now stops the stability bench at its operating-point check, because
+the longer NMOS cascodes move the first-stage common mode by more than 30 mV. A run without a
+figure is no catch, so the fault no longer counts. It must be remade so that the slip lowers a
+margin while the operating point holds.
+
+CPU time of the sign-off
+------------------------
+
+The CI run of 2026-12-21 printed 229 CPU-minutes for the whole sign-off (1970 s on 8 cores).
+The shares below are the sums of each bench's run times in that run, read from the run
+folders. Six of the eight ramp runs stopped early there, so a sign-off in which every ramp
+completes will cost about 130 CPU-minutes more, which is over the budget of 300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Per run
+   * - ramp
+     - 8
+     - 75
+     - 9.4 min (about 25 min when it completes)
+   * - trim
+     - 20
+     - 104
+     - 5.2 min
+   * - settling
+     - 8
+     - 21
+     - 2.6 min
+   * - stability
+     - 8
+     - 13
+     - 1.7 min
+   * - startup
+     - 8
+     - 19
+     - 2.4 min
+   * - power
+     - 2
+     - 4
+     - 2.5 min
+   * - noise
+     - 8
+     - 3
+     - 0.5 min
+
+What was cut: the settling reference is the same phase held to 250 ns in one transient instead of
+a second run with a ten times longer phase; the start-up deck runs two conversions after its
+1 us ramp instead of three; the trim search simulates only the codes it visits, reuses one
+operating point for the 64-code sweep through ``.nodeset`` lines, takes the code-32 and
+held-code gains from one transient with the trim code switched between two conversions, and
+skips the sweep on mismatch samples in slow mode, where no row reads it. The trim bench is still
+twice its planned share, mostly in its two transients.
 

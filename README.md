@@ -70,42 +70,52 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the sign-off run
-`signoff run signoff/brecyl.toml` of 2026-12-20 that `.ci/run` makes. The corners are typical
-(tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
--40 C), each in both modes, with six fixed-seed mismatch samples where a row asks for them.
-Open rows are listed with their reasons in `signoff/pending`.
+All figures are from the schematic (no layout is extracted yet), in the sign-off run that
+`.ci/run` made on 2026-12-21 on a clean clone of commit 4d20ae4. That run ended in SIGNOFF FAIL:
+converter transients with the logic in d_cosim stop at clock edges, and the common mode at
+slow_cold misses its check, so several rows that the first cut met have no figure now (see the
+design notes). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold
+(ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed
+mismatch samples where a row asks for them. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| ramp_typ, least code step, typical | at least 1 code | 32 codes | typ, fast mode | met |
-| ramp, least code step, every corner | at least 1 code | 0 codes at fast, five runs stopped early | fast, fast mode | open |
-| gain_untrimmed | at most 1 % | 0.100 % | slow, fast mode | met |
-| gain_trimmed_typ | at most 0.06 % | 0.029 % | typ, slow mode | met |
-| gain_trimmed | at most 0.15 % | 0.100 % | slow, fast mode | met |
-| gain_trimmed_mismatch | at most 0.06 % | 0.0385 % | typ sample 1, slow mode | met |
-| trim_span | at least 1.5 % | 1.517 % | fast, fast mode | met |
-| trim_step | at most 0.05 % | 0.112 % | slow_cold, fast mode | open |
-| trim_step_mismatch | at most 0.05 % | 0.0502 % | typ sample 1 | open |
-| settling | at most 244 uV | 1281 uV | slow, fast mode | open |
-| ota_phase_margin | at least 60 deg | 67.5 deg | fast, fast mode | met |
-| cmfb_phase_margin | at least 60 deg | 52.5 deg | slow_cold, fast mode | open |
-| startup | at most 1 conversion | 1 | every corner | met |
-| noise (estimate from .noise, 125 C) | at most 250 uV | 876 uV | fast, fast mode | open |
-| power_fast | at most 1.2 mW | 0.374 mW | typ | met |
-| power_slow | at most 0.4 mW | 0.093 mW | typ | met |
-| power_slow_stretch | at most 0.25 mW | 0.093 mW | typ | met (stretch) |
+| ramp_typ, least code step, typical | at least 1 code | no figure, run stopped at 11.1 us | typ, fast mode | missed (met in the first cut) |
+| ramp, least code step, every corner | at least 1 code | no figure: 6 runs stop, 2 end in a d_cosim time reversal | every corner | open |
+| gain_untrimmed | at most 1 % | 0.0663 % where measured; no figure at slow_cold and fast in slow mode | slow_cold | missed (met in the first cut) |
+| gain_trimmed_typ | at most 0.06 % | 0.00925 % | typ, slow mode | met |
+| gain_trimmed | at most 0.15 % | 0.0693 % where measured; no figure at slow_cold and fast in slow mode | slow_cold | missed (met in the first cut) |
+| gain_trimmed_mismatch | at most 0.06 % | 0.0225 % on 10 samples; no figure on sample 6 | typ sample 6 | missed (met in the first cut) |
+| trim_span | at least 1.5 % | 1.5026 % | fast, fast mode | missed: no figure where the transient stopped (slow_cold, fast in slow mode), 1.517 % printed there |
+| trim_step | at most 0.05 % | 0.04910 % | slow, slow mode | no figure where the transient stopped, 0.0491 % printed there |
+| trim_step_mismatch | at most 0.05 % | 0.05040 % printed on sample 6 | typ sample 6 | open |
+| settling | at most 244 uV | 644 uV; slow_cold stops at its common-mode check | slow, fast mode | open |
+| ota_phase_margin | at least 60 deg | 61.3 deg | fast, fast mode | met |
+| cmfb_phase_margin | at least 60 deg | 61.0 deg | slow_cold, fast mode | met |
+| startup | at most 1 conversion | 2 at slow_cold; four runs stopped | slow_cold, fast mode | missed (met in the first cut) |
+| noise (estimate from .noise, 125 C) | at most 250 uV | 237 uV | fast, fast mode | met |
+| power_fast | at most 1.2 mW | no figure, run stopped (0.600 mW until then) | typ | missed (met in the first cut) |
+| power_slow | at most 0.4 mW | no figure, d_cosim time reversal (0.143 mW until then) | typ | missed (met in the first cut) |
 | model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-At typical in fast mode the ramp converts to 31, 95, 160, 224, 287, 351, 416, 480, 544, 608,
-672, 735, 832, 864, 929 and 1000, against 32 + 64 j. Levels 12 and 15 are 32 and 8 codes high
-(see the design notes). The trim search picks code 32 at 27 C typical in every run but one
-mismatch sample, which takes 33.
+The cascode-length fault is not caught: with the patch the stability bench stops at its
+operating-point check, and a run without a figure is no catch.
 
-The converter core has about 700 transistors: the two capacitor halves with their 252 trim
-switches (264), nine bootstrapped switches (99), the clock generator (176 in kit cells), the
-sub-ADC (65), the OTA (38), the CMFB (32) and the bias (22).
+In the sign-off run of the same day on the commit before the input pair went back to 32 um
+(755839b), typical and fast in fast mode converted the ramp to 31, 95, 159, 224, 288, 352, 416,
+480, 544, 608, 672, 736, 801, 865, 929 and 993 (typical), against 32 + 64 j: a least step of 64
+codes and a largest error of 1 code, with the output common mode within 5.3 mV of VCM at the
+end of every first phase 1. The trim search picks code 33 at 27 C typical, and code 32 on two of
+the mismatch samples.
+
+The CPU time of that CI's sign-off was 229 CPU-minutes (1970 s on 8 cores), against a budget of
+300, but six of its eight ramp runs stopped early; a ramp run that completes costs about 25
+CPU-minutes under load.
+
+The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
+126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
+sub-ADC 13 more; the clock generator is 46 kit cells.
 
 ## Use
 
