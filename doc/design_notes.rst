@@ -308,10 +308,12 @@ that the run had already printed are lost too.
 Planted cascode fault
 ---------------------
 
-The cascode-length patch now stops the stability bench at its operating-point check, because
-the longer NMOS cascodes move the first-stage common mode by more than 30 mV. A run without a
-figure is no catch, so the fault no longer counts. It must be remade so that the slip lowers a
-margin while the operating point holds.
+The cascode-length patch (NMOS cascodes 20 um long instead of 2 um) stopped the stability bench
+at its operating-point check in the CI run of 2026-12-21, because the sinks fell into triode. A
+run without a figure is no catch, so the fault did not count. The patch now draws the cascodes
+6 um long: the operating point holds and the hold margin at the fast corner falls to 53 degrees
+(stability bench at fast in fast mode, one run). A 10 um length gave 59.6 degrees. The patched
+fault has not been through a whole sign-off run yet.
 
 CPU time of the sign-off
 ------------------------

@@ -99,8 +99,10 @@ mismatch samples where a row asks for them. Open rows are listed in `signoff/pen
 | model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-The cascode-length fault is not caught: with the patch the stability bench stops at its
-operating-point check, and a run without a figure is no catch.
+The cascode-length fault was not caught in that run: with its patch the stability bench stopped
+at its operating-point check, and a run without a figure is no catch. The patch now draws the
+cascodes 6 um long, which gave 53 degrees at fast in one stability run; it has not been through
+a whole sign-off run.
 
 In the sign-off run of the same day on the commit before the input pair went back to 32 um
 (755839b), typical and fast in fast mode converted the ramp to 31, 95, 159, 224, 288, 352, 416,
