@@ -82,8 +82,12 @@ xref_p  vcmref o1p vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
 xref_n  vcmref o1n vdd vdd sg13_lv_pmos w=8u l=0.5u  $ matches xref_p
 
 * first-stage outputs shorted while tracking
-xtrk_n  o1p trksw  o1n vss sg13_lv_nmos w=2u l=0.13u  $ o1 sits mid-rail, so both halves
-xtrk_p  o1p trkswb o1n vdd sg13_lv_pmos w=4u l=0.13u  $ twice the NMOS
+* o1 sits near 0.55 V at slow_cold, where either device alone gives about 350 kohm a micron. A
+* 2 and 4 um short let the Miller caps kick o1 apart for tens of ns when the outputs were shorted,
+* and the output common mode rose by up to 180 mV at the start of tracking. The NMOS takes most
+* of the width because the PMOS gate loads trkswb, which must rise ahead of conv.
+xtrk_n  o1p trksw  o1n vss sg13_lv_nmos w=24u l=0.13u ng=6  $ about 9 kohm with the PMOS at slow_cold
+xtrk_p  o1p trkswb o1n vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ carries the short above 0.6 V
 
 * slow-mode finger switches
 xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u    $ static, any Ron will do
