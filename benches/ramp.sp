@@ -1,10 +1,11 @@
 * Brecyl 16-step ramp, converter core with its logic
-* Loose truncation and charge control: the figure is a code step of 64 codes, and the clock
-* generator's staggered edges would otherwise take most of the time points.
-* Runs stopped with "timestep too small, cause unrecorded" at clock edges. A little trapezoidal
-* damping (xmu), 100 iterations a time point, a 1 Tohm shunt on every node and the pin pads got
-* the fast corner through; reltol=1e-3 cost about 40 % more CPU and still stopped there.
-.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13 rshunt=1e12
+* Charge tolerance at the ngspice default. With 1e-13 the fF nodes of the latches and the clock
+* generator had no truncation control, steps of up to a print step crossed their edges, and
+* Newton then failed at every smaller step ("timestep too small, cause unrecorded").
+* XSPICE forces trtol to 1. The logic's outputs follow the clock by 1 ns rather than 0.1 ns, so
+* that d_cosim seldom has to cut an analog step after an output. A cut step that then failed sent
+* the Icarus time backwards ("time reversal") in slow-mode runs.
+.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 chgtol=1e-14 rshunt=1e12
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -20,7 +21,7 @@
 * A 50 ns ramp stopped runs with 'timestep too small'.
 vdd vdd 0 pwl(0 0 {tclk} {vdd})
 .include benches/periphery.inc
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=1n
 
 * Differential ramp: conversion 0 settles the loop from its operating point, and conversion
 * m + 1 takes level m, which is applied two cycles after the sampling instant before it

@@ -15,8 +15,7 @@
 .param tend = {tsample + tclk/2 + tref}
 
 * The core supply comes up in one clock period and the run starts from zero charge, because the
-* latches of the clock generator have no preferred state for an operating point. Tracking lasts
-* five cycles.
+* latches of the clock generator have no preferred state for an operating point.
 vdd vdd 0 pwl(0 0 {tclk} {vdd})
 vddb vddb 0 {vdd}
 vrp vrefp_src 0 0.8
@@ -45,8 +44,10 @@ vclk clk_src 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 0.2n} 0
 + {tend} {vdd} {tend + 0.2n} 0)
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
 
-* Tracking ends at the sampling edge, as the logic gives it
-vtrk trk_src 0 pwl(0 0 {tsample + 0.5n} 0 {tsample + 0.7n} {vdd})
+* The input switches stay open for the first two clock periods, so that their boost capacitors
+* charge before tracking, as in operation. Tracking then lasts five cycles and ends at the sampling
+* edge, as the logic gives it.
+vtrk trk_src 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 0.2n} 0 {tsample + 0.5n} 0 {tsample + 0.7n} {vdd})
 xtrkdrv trk trk_src vddb 0 sg13g2_inv_2
 
 * The bench sets the digit in place of the sub-ADC: -1 gives h = l = 0, +1 gives h = l = 1

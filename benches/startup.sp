@@ -1,8 +1,11 @@
 * Brecyl start-up: supply ramp in 1 us with the clock running
-* Loose truncation and charge control: the figure is a 10 mV band, and the clock generator's
-* staggered edges would otherwise take most of the time points.
-* Damping, iterations and node shunts as in the ramp, which stopped without them at clock edges.
-.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 trtol=20 chgtol=1e-13 rshunt=1e12
+* Charge tolerance at the ngspice default. With 1e-13 the fF nodes of the latches and the clock
+* generator had no truncation control, steps of up to a print step crossed their edges, and
+* Newton then failed at every smaller step ("timestep too small, cause unrecorded").
+* XSPICE forces trtol to 1. The logic's outputs follow the clock by 1 ns rather than 0.1 ns, so
+* that d_cosim seldom has to cut an analog step after an output. A cut step that then failed sent
+* the Icarus time backwards ("time reversal") in slow-mode runs.
+.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 chgtol=1e-14 rshunt=1e12
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
@@ -13,7 +16,7 @@
 * Core supply ramps from zero; the bench's own drivers are up from the start
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 .include benches/periphery.inc
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=0.1n
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=1n
 
 vinp inp_src 0 {vcm_level + 0.1234}
 vinn inn_src 0 {vcm_level - 0.1234}
