@@ -41,7 +41,8 @@ proc transient_gains {header codes} {
 }
 
 # .ac fixture for a header, with the operating point of its first run as .nodeset lines
-# The trim element bottom plates and trim lines move with the code, so they are left free.
+# The trim element bottom plates and trim lines move with the code, and the C2 bottom plates and
+# DAC lines with the DAC state, so they are left free.
 proc ac_deck {header} {
     global dir netlist nodesets
     set deck [spice::deck benches/trim_ac.sp $header $netlist]
@@ -51,7 +52,7 @@ proc ac_deck {header} {
         file delete [file join $dir op_nodes.txt]
         spice::run $dir $name [spice::set_param $deck sweep 0]
         file rename -force [file join $dir op_nodes.txt] $path
-        dict set nodesets $header [spice::nodesets $path {(^|\.)e\d+$|^t\d+$}]
+        dict set nodesets $header [spice::nodesets $path {(^|\.)e\d+$|^t\d+$|^d[pm]b?$|(^|\.)b2[pn]$}]
     }
     return [spice::before_control $deck [dict get $nodesets $header]]
 }
@@ -101,7 +102,15 @@ if {!$sample || $slow == 0} {
 }
 
 # Production search at typical
-set typical_32 [lindex [transient_gains $typical_header 32] 0]
+# At typical conditions the same transient also takes code 33 in its second pair, the code that
+# the search picked on the nominal run and on five of the six samples of the CI run of
+# 2026-12-21, so a second transient is needed only when the search picks another code.
+set likely 33
+if {$corner_header eq $typical_header} {
+    lassign [transient_gains $typical_header [list 32 $likely]] typical_32 typical_likely
+} else {
+    set typical_32 [lindex [transient_gains $typical_header 32] 0]
+}
 set shift 0.0
 set shift [expr {$typical_32 - [typical_gain 32]}]
 set found [trim::search typical_gain]
@@ -115,7 +124,13 @@ if {[dict get $found status] ne "bracketed"} {
 # of uV from power-up.
 if {$corner_header eq $typical_header} {
     set untrimmed $typical_32
-    set held [expr {$code == 32 ? $typical_32 : [lindex [transient_gains $corner_header $code] 0]}]
+    if {$code == 32} {
+        set held $typical_32
+    } elseif {$code == $likely} {
+        set held $typical_likely
+    } else {
+        set held [lindex [transient_gains $corner_header $code] 0]
+    }
 } else {
     lassign [transient_gains $corner_header [list 32 $code]] untrimmed held
 }
