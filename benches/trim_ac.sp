@@ -7,6 +7,7 @@
 .param code = 0
 .param last_code = 63
 .param sweep = 1
+.param states = 2
 
 * Boosted gate drive of a conducting bootstrapped switch, its gate load shared with the boost capacitor
 .param boost = {0.9*vdd}
@@ -32,8 +33,9 @@ vlo lo 0 0
 * DAC state, dk = -1 to start with
 * A signal on one side alone swings the top plates in common mode by about half the output, and
 * the trim network's code-dependent load to ground then enters the gain through each half's own
-* mismatch. Each code is taken in both DAC states and the two gains are averaged, which is the
-* gain of the antisymmetric drive of a conversion.
+* mismatch. With states = 2 each code is taken in both DAC states and the two gains are averaged,
+* which is the gain of the antisymmetric drive of a conversion. Matched halves give the same gain
+* in either state, so a nominal run takes dk = -1 alone.
 vdp dp 0 0
 vdpb dpb 0 {vdd}
 vdm dm 0 {vdd}
@@ -89,6 +91,7 @@ cb1n_w b1n 0 15f
 .csparam first = {code}
 .csparam last = {last_code}
 .csparam sweep = {sweep}
+.csparam states = {states}
 
 .control
 set num_threads=1
@@ -111,18 +114,20 @@ if sweep = 0
   print all > op_nodes.txt
   quit 0
 end
-alter vdp dc = $&vhigh
-alter vdpb dc = 0
-alter vdm dc = 0
-alter vdmb dc = $&vhigh
-op
-let offsets[3] = abs((v(outp) + v(outn))/2 - v(vcm))
-let offsets[4] = abs(v(tpp) - v(vtop))
-let offsets[5] = abs(v(tpn) - v(vtop))
-alter vdp dc = 0
-alter vdpb dc = $&vhigh
-alter vdm dc = $&vhigh
-alter vdmb dc = 0
+if states > 1
+  alter vdp dc = $&vhigh
+  alter vdpb dc = 0
+  alter vdm dc = 0
+  alter vdmb dc = $&vhigh
+  op
+  let offsets[3] = abs((v(outp) + v(outn))/2 - v(vcm))
+  let offsets[4] = abs(v(tpp) - v(vtop))
+  let offsets[5] = abs(v(tpn) - v(vtop))
+  alter vdp dc = 0
+  alter vdpb dc = $&vhigh
+  alter vdm dc = $&vhigh
+  alter vdmb dc = 0
+end
 echo "output common mode and top plates off by $&offsets V"
 if vecmax(offsets) > 0.01
   echo "trim_ac: operating point off"
@@ -154,24 +159,27 @@ while k <= last
   let magnitude = mag(transfer)
 
   * dk = +1, signal into the n side
-  alter vdp dc = $&vhigh
-  alter vdpb dc = 0
-  alter vdm dc = 0
-  alter vdmb dc = $&vhigh
-  ac lin 1 10k 10k
-  let transfer = v(outn, outp) / v(vrefn)
-  let phase_error = abs(180 - abs(ph(transfer)) * 180 / pi)
-  if phase_error > 1
-    echo "trim_ac: code $&k, dk = +1, phase $&phase_error degrees from 180"
-    quit 1
+  if states > 1
+    alter vdp dc = $&vhigh
+    alter vdpb dc = 0
+    alter vdm dc = 0
+    alter vdmb dc = $&vhigh
+    ac lin 1 10k 10k
+    let transfer = v(outn, outp) / v(vrefn)
+    let phase_error = abs(180 - abs(ph(transfer)) * 180 / pi)
+    if phase_error > 1
+      echo "trim_ac: code $&k, dk = +1, phase $&phase_error degrees from 180"
+      quit 1
+    end
+    alter vdp dc = 0
+    alter vdpb dc = $&vhigh
+    alter vdm dc = $&vhigh
+    alter vdmb dc = 0
+    let magnitude = (magnitude + mag(transfer)) / 2
   end
-  alter vdp dc = 0
-  alter vdpb dc = $&vhigh
-  alter vdm dc = $&vhigh
-  alter vdmb dc = 0
 
   let index = k - first
-  let gains[index] = 1 + (magnitude + mag(transfer)) / 2
+  let gains[index] = 1 + magnitude
   let codes[index] = k
   let k = k + 1
 end

@@ -46,6 +46,7 @@ proc transient_gains {header codes} {
 proc ac_deck {header} {
     global dir netlist nodesets
     set deck [spice::deck benches/trim_ac.sp $header $netlist]
+    set deck [spice::set_param $deck states [expr {[spice::is_sample $header] ? 2 : 1}]]
     if {![dict exists $nodesets $header]} {
         set name [next_name op]
         set path [file join $dir $name.nodes]
