@@ -54,7 +54,7 @@ set largest {}
 for {set k 0} {$k < 63} {incr k} {
     set element_ff [expr {([ceff [expr {$k + 1}]] - [ceff $k]) * $ratio}]
 
-    # A length on the grid alone leaves steps of up to 0.35 % of an element, so each element takes
+    # A length on the grid alone leaves an element up to 0.17 % off, so each element takes
     # the width within 50 nm of the nominal whose snapped length comes nearest.
     set best {}
     for {set offset -10} {$offset <= 10} {incr offset} {
