@@ -36,10 +36,12 @@ rslow slow_src slowin 1k
 vclk clk_src 0 pulse({vdd} 0 {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
 
+* The input switches stay open for the first two clock periods, so that their boost capacitors
+* charge before the first tracking phase, as in operation.
 * Conversions sampled at edges 2, 4, 6, 8 and 10, one tracking cycle apart
 * The first only settles the loop after power-up and is not measured. The trim code changes to
 * next_code in the tracking cycle after edge 7, while the bridge node is held in reset.
-vtrk trk_src 0 pwl(0 0 {edge(2) + 0.5n} 0 {edge(2) + 0.7n} {vdd}
+vtrk trk_src 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 0.2n} 0 {edge(2) + 0.5n} 0 {edge(2) + 0.7n} {vdd}
 + {edge(3) + 0.5n} {vdd} {edge(3) + 0.7n} 0 {edge(4) + 0.5n} 0 {edge(4) + 0.7n} {vdd}
 + {edge(5) + 0.5n} {vdd} {edge(5) + 0.7n} 0 {edge(6) + 0.5n} 0 {edge(6) + 0.7n} {vdd}
 + {edge(7) + 0.5n} {vdd} {edge(7) + 0.7n} 0 {edge(8) + 0.5n} 0 {edge(8) + 0.7n} {vdd}
