@@ -77,10 +77,11 @@ ramp took close to an hour. Two causes were found. The 252 trim switches are sta
 evaluated at every iteration like the rest, which is 45 % of the load time. The clock generator
 and the comparators switch many gates one after another at each clock edge, and ngspice's default
 local truncation control then takes about 1,800 time points a microsecond. The converter benches
-(ramp, power, start-up) now relax the truncation and charge tolerances (``trtol=20``,
-``chgtol=1e-13``, ``reltol=2e-3``), which halves the time points, while the residue-gain and
+(ramp, power, start-up) first relaxed the truncation and charge tolerances (``trtol=20``,
+``chgtol=1e-13``, ``reltol=2e-3``), which halved the time points, while the residue-gain and
 settling benches keep tight tolerances because their figures are differences of a few hundred
-microvolts.
+microvolts. The loose charge tolerance turned out to cause the converter stops described below,
+so the converter benches are back at the default ``chgtol=1e-14``, at about twice the CPU.
 
 Ramp runs that stop early
 -------------------------
@@ -200,7 +201,24 @@ apart showed a step spread of 0.65 to 0.86 % from the MIM alone. That spread gre
 of the bridge capacitor to the elements (0.72, 0.87 and 1.09 % at ratios of 5.5, 10.4 and 17.8),
 not with the element area, so larger elements behind a smaller bridge would have matched worse.
 The bridge is now 62.5 fF with elements of 4.5 to 5.1 fF (ratio 6.2), which brought five of the
-six samples under 0.05 %. The mechanism behind the ratio dependence was not identified.
+six samples under 0.05 %.
+
+The mechanism was in the .ac deck. It drove the signal into the positive C2 alone, which swings
+both top plates in common mode by about half the output. The trim network's code-dependent
+capacitance to ground then entered the gain through each half's own element mismatch, most at
+low codes, and the larger the bridge, the more. A conversion drives the two halves in opposite
+directions and leaves the top plates still. On mismatch samples the deck now takes every code in
+both DAC states (dk = -1 and +1), each with its switches conducting as in operation and its
+operating point checked, and averages the two gains. With MIM mismatch alone the spread fell to
+0.35 to 0.43 %. Driving VREFP in antiphase as well was worse (1.24 to 1.33 %), because the
+unselected elements then inject through the bridge. On nominal runs both states give the same
+gain, so those take one state.
+
+The 5 nm length grid left single elements up to 0.17 % off at a fixed width, and the nominal
+steps alternated between 0.04865 and 0.04884 %. The generator now picks for each element the
+width within 50 nm that lands its length closest to the grid, and the nominal steps at typical
+are 0.04871 to 0.04876 %. With both changes the six samples gave 0.04909 to 0.04932 % in fast
+mode (trim bench, schematic, one run each).
 
 Operating points of the trim sweep
 ----------------------------------
@@ -240,8 +258,16 @@ can be widened. Three attempts are recorded:
    or larger nulling resistor and wider drivers did not restore the margin.
 
 The pair went back to 32 um for the hold margin (see below), and the CI run of 2026-12-21 gave
-644 uV at slow in fast mode. A tail current with a PTAT share, or cascode compensation that
-raises the output pole, are the levers left. The row stays open with its best figure.
+644 uV at slow in fast mode. The error then decays as one exponential of about 12.5 ns, so some
+14 % more loop bandwidth would close the row. A fourth attempt:
+
+4. The wider first-stage short alone gave 634 uV. A tail 12.5 % larger gave 390 uV at slow but
+   took the hold margin at fast from 61.0 to 57.4 degrees. Moving charge from the CMFB sense to
+   the refresh capacitors (50 and 100 fF, CMFB switches halved) gave 667 uV.
+
+The hold margin at the fast corner (-40 C) is what blocks more gm at the slow corner (125 C). A
+tail current with a PTAT share, or cascode compensation that raises the output pole, are the
+levers left, and neither was built. The row stays open with its best figure.
 
 Converter runs that stop at clock edges
 ---------------------------------------
@@ -265,20 +291,65 @@ point. Attempts recorded:
    while gear integration and tighter absolute tolerances (abstol 1e-12, vntol 1e-6,
    chgtol 1e-14) ran past it; neither was run to the end, so neither is in the decks yet.
 
-The start-up deck stops the same way at slow_cold during its 1 us supply ramp, which fails the
-row startup that the first cut met.
+The start-up deck stopped the same way at slow_cold during its 1 us supply ramp, which failed
+the row startup that the first cut met.
+
+The waveforms saved up to a stop show what happens. With ``chgtol=1e-13`` the charge of a fF
+node is far under the charge tolerance, so nothing limits the step on the latch and clock nodes.
+At slow_cold in fast mode the comparator latch output ``h`` fell from 0.73 to 0.26 V within one
+1.8 ns step, and internal nodes of the clock generator's gates sat at -0.3 V. With gear
+integration ``ph1`` fell by 0.8 V in one 0.17 ns step. After such a point Newton failed at every
+smaller step: 1414 iterations went into the last time point, 100 for each cut by eight, until
+the step reached the 2e-21 s minimum. A longer iteration limit (500) failed at the same point,
+and so did a larger gmin, while anything that moves the time points moves the stop. Replaying
+the logic's outputs as sources, with no XSPICE device in the deck, stopped in two of eleven runs
+as well, so the bridges and d_cosim are not the cause of these stops. The slow-mode time
+reversals are d_cosim's own: when its output follows a clock by less than the analog step, it
+cuts the step back to the output, and a cut step that then fails takes the simulation back to a
+time the Icarus model has already passed.
+
+The attempts of this session, in scratch copies of the ramp deck, each over the first 3 us or
+the supply ramp at slow_cold in fast mode with the print step shifted by up to 30 % to move the
+time points:
+
+4. Gear integration at ``chgtol=1e-13``: the first stop moved from 0.56 to 8.28 us. Tighter
+   absolute tolerances (abstol 1e-12, vntol 1e-6) passed 8.5 us but cost 10 CPU-s a clock
+   under load. A print step of a 25th of a clock with these options stopped six of eight full
+   ramps, mostly during the supply ramp.
+5. ``chgtol=1e-14`` (the default) with trapezoidal damping: 16 clocks passed at 14 CPU-s a clock
+   under load, against about 8 at ``1e-13``, but three of eight full ramps still stopped during
+   the supply ramp (at 150 to 380 ns). Gear at the same tolerance stopped one of five supply
+   ramps, and outputs of the logic scaled with the core supply stopped two of four.
+6. ``chgtol=1e-14`` with a 10 Gohm node shunt (``rshunt=1e10``): none of five supply ramps
+   stopped, against two of five with 1 Tohm. The shunt alone, at ``chgtol=1e-13``, stopped one
+   of five. This pair, with the logic's outputs 1 ns after the clock, is in the ramp, power and
+   start-up decks now.
 
 Common mode after a large step at slow_cold
 -------------------------------------------
 
-At slow_cold in fast mode the output common mode is 36 to 49 mV below VCM at the end of the
+At slow_cold in fast mode the output common mode was 36 to 49 mV below VCM at the end of the
 first hold of the residue-gain transient and 45 mV below it at the end of the settling bench's
-amplify phase, while the static decks at that corner hold it within 10 mV and slow mode holds
-it within 1 mV. More warm-up cycles made it worse (49 mV with four more), so it is not a
-start-up transient. The benches stop at their common-mode check there, which leaves the rows
-gain_untrimmed and gain_trimmed, met in the first cut, without a figure at slow_cold. The
-swing-dependent shift of the output common mode (see the CMFB entry above) is the suspected
-cause; the continuous part of the CMFB loop needs more gain at -40 C.
+amplify phase. Two causes were found.
+
+The settling and residue-gain decks tracked from power-up, so the bootstrapped input switches
+never opened and their boost capacitors never charged. At slow_cold the C1 bottom plates reached
+only 0.33 V instead of 0.55 V. In hold the floating top plates then rose by 0.13 V, which starved
+the PMOS tail of the first stage (about 0.21 V of headroom there). The first stage, the output
+common mode and the top plates pushed each other up to +240 mV, and the refresh capacitors
+stored the disturbed reference, which took several phases to recover. Both decks now keep the
+input switches open for the first two clock periods. The settling bench at slow_cold in fast
+mode then ends its amplify phase 2.7 mV below VCM with an error of 168 uV.
+
+The switch that shorts the first-stage outputs while tracking (2 um NMOS, 4 um PMOS) was about
+60 kohm at slow_cold, where o1 sits near 0.55 V and both devices are barely on. When the outputs
+were shorted the Miller capacitors pushed o1 apart for tens of ns and lifted the output common
+mode by 178 mV. A 24 um NMOS with a 16 um PMOS (about 9 kohm) cut that to about 47 mV. The PMOS
+stays smaller because its gate loads trkswb, which must rise before conv.
+
+The converter itself parks the track request high at reset, so its first conversion after
+power-up is sampled through unboosted switches too. The ramp drops that conversion, and the
+start-up row counts it.
 
 Input pair against the hold margin
 ----------------------------------
