@@ -373,68 +373,101 @@ Residue-gain transients stopped at the supply ramp
 The residue-gain transient stopped with "timestep too small, trouble with node vrefp" during its
 one-clock supply ramp on three runs of the CI run of 2026-12-21 (fast in slow mode, and mismatch
 sample 6 in both modes), although 1 pF pads on the reference pins had removed the same stop on
-sample 3 of the run before. A stopped transient voids the whole trim run, so the span and step
-that the run had already printed are lost too.
+sample 3 of the run before. In the sign-off run on commit 8fb8461 slow_cold in fast mode stopped
+the same way at 97 ns, which left gain_untrimmed, gain_trimmed, trim_span and trim_step without a
+figure there. The deck now carries the 10 Gohm node shunt of the converter decks. With it
+slow_cold in fast mode and fast in slow mode completed (untrimmed 0.024 and 0.051 %, trimmed
+0.026 and 0.003 %), and the trimmed gain at fast in slow mode moved by 1.4e-5.
+
+Start-up runs that stop in the supply ramp
+------------------------------------------
+
+The start-up deck ramps the supply over 1 us with the clock running. Attempts recorded:
+
+#. The first cut's options (trapezoidal, ``chgtol=1e-13``, 1 Tohm shunt): four of eight runs
+   stopped in the CI run of 2026-12-21, and slow_cold needed two conversions.
+#. ``chgtol=1e-14`` with the 1 Tohm shunt: slow_cold in fast mode completed and settled in one
+   conversion (one run, 2026-12-21).
+#. ``chgtol=1e-14`` with the 10 Gohm shunt (sign-off run on commit 8fb8461): fast in slow mode
+   stopped at 0.31 us and slow_cold at 0.48 and 0.88 us, all in the supply ramp with "cause
+   unrecorded". The five runs that completed settled in one conversion.
+
+The stops are the ones analysed under "Converter runs that stop at clock edges", and they are a
+property of the simulation, not of the circuit: a stopped run says nothing about the start-up of
+the macro. The row stays open with the runs that completed.
 
 Planted cascode fault
 ---------------------
 
 The cascode-length patch (NMOS cascodes 20 um long instead of 2 um) stopped the stability bench
 at its operating-point check in the CI run of 2026-12-21, because the sinks fell into triode. A
-run without a figure is no catch, so the fault did not count. The patch now draws the cascodes
-6 um long: the operating point holds and the hold margin at the fast corner falls to 53 degrees
-(stability bench at fast in fast mode, one run). A 10 um length gave 59.6 degrees. The patched
-fault has not been through a whole sign-off run yet.
+run without a figure is no catch, so the fault did not count. Drawn 6 um long, the cascodes gave
+53 degrees at the fast corner, but in the sign-off run on commit 8fb8461 the run at slow in slow
+mode stopped at its operating-point check (output common mode 10.03 mV off, first-stage common
+mode 45 mV off with 4 um), so the fault again did not count. The patch now draws them 3 um long:
+55.8 degrees at fast in fast mode, and at slow in slow mode the operating point holds (8.8 and
+25.5 mV) with 63.1 degrees (stability bench, one run each).
 
 CPU time of the sign-off
 ------------------------
 
-The CI run of 2026-12-21 printed 229 CPU-minutes for the whole sign-off (1970 s on 8 cores).
-The shares below are the sums of each bench's run times in that run, read from the run
-folders. Six of the eight ramp runs stopped early there, so a sign-off in which every ramp
-completes will cost about 130 CPU-minutes more, which is over the budget of 300.
+The sign-off run of 2026-12-21 on commit 8fb8461 took 580 CPU-minutes (4776 s on 8 cores),
+against a budget of 300. The shares below are the sums of each bench's run times, read from the
+run folders of that run (each run had one core).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU-minutes
+     - Minutes
      - Per run
    * - ramp
      - 8
-     - 75
-     - 9.4 min (about 25 min when it completes)
+     - 364
+     - 48 (one run stopped at a third)
    * - trim
      - 20
-     - 104
-     - 5.2 min
+     - 126
+     - 6.3
    * - settling
      - 8
-     - 21
-     - 2.6 min
-   * - stability
-     - 8
-     - 13
-     - 1.7 min
+     - 33
+     - 4.1
    * - startup
      - 8
-     - 19
-     - 2.4 min
+     - 31
+     - 6 (three runs stopped in the supply ramp)
+   * - stability
+     - 8
+     - 18
+     - 2.2
    * - power
      - 2
-     - 4
-     - 2.5 min
+     - 15
+     - 7.3
+   * - cascode fault (stability)
+     - 8
+     - 12
+     - 1.5
    * - noise
      - 8
-     - 3
-     - 0.5 min
+     - 4
+     - 0.4
 
-What was cut: the settling reference is the same phase held to 250 ns in one transient instead of
-a second run with a ten times longer phase; the start-up deck runs two conversions after its
-1 us ramp instead of three; the trim search simulates only the codes it visits, reuses one
-operating point for the 64-code sweep through ``.nodeset`` lines, takes the code-32 and
-held-code gains from one transient with the trim code switched between two conversions, and
-skips the sweep on mismatch samples in slow mode, where no row reads it. The trim bench is still
-twice its planned share, mostly in its two transients.
+The converter benches went back to the default charge tolerance (see above), which doubled their
+time points: a ramp run that completes costs about 48 CPU-minutes under CI's load, against about
+25 with ``chgtol=1e-13``, so the ramp alone is over the budget. This run would not finish inside
+120 minutes on a 2-core machine. About half of a ramp's time points are taken at the print step
+in the quiet part of each phase and half at the clock edges. The levers not yet taken are a
+longer print step with the supply ramp paced by its own corners (about 30 % of the ramp), a
+clock source without corners, and, for the trim bench, sharing the typical-condition transient
+and search between the runs of one sample (about 30 CPU-minutes).
 
+What was cut earlier: the settling reference is the same phase held to 250 ns in one transient
+instead of a second run with a ten times longer phase; the start-up deck runs two conversions after
+its 1 us ramp instead of three; the trim search simulates only the codes it visits, reuses one
+operating point for the 64-code sweep through ``.nodeset`` lines, takes the code-32 and held-code
+gains from one transient with the trim code switched between two conversions (code 33, the usual
+pick, rides in the typical transient), and skips the sweep on mismatch samples in slow mode, where
+no row reads it.
