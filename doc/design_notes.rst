@@ -403,8 +403,8 @@ The cascode-length patch (NMOS cascodes 20 um long instead of 2 um) stopped the 
 at its operating-point check in the CI run of 2026-12-21, because the sinks fell into triode. A
 run without a figure is no catch, so the fault did not count. Drawn 6 um long, the cascodes gave
 53 degrees at the fast corner, but in the sign-off run on commit 8fb8461 the run at slow in slow
-mode stopped at its operating-point check (output common mode 10.03 mV off, first-stage common
-mode 45 mV off with 4 um), so the fault again did not count. The patch now draws them 3 um long:
+mode stopped at its operating-point check, so the fault again did not count. With 4 um that run
+stopped too (output common mode 10.03 mV, first-stage common mode 45 mV off). The patch now draws them 3 um long:
 55.8 degrees at fast in fast mode, and at slow in slow mode the operating point holds (8.8 and
 25.5 mV) with 63.1 degrees (stability bench, one run each).
 
