@@ -70,50 +70,53 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the sign-off run that
-`.ci/run` made on 2026-12-21 on a clean clone of commit 4d20ae4. That run ended in SIGNOFF FAIL:
-converter transients with the logic in d_cosim stop at clock edges, and the common mode at
-slow_cold misses its check, so several rows that the first cut met have no figure now (see the
-design notes). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold
-(ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed
-mismatch samples where a row asks for them. Open rows are listed in `signoff/pending`.
+All figures are from the schematic (no layout is extracted yet), in the sign-off run of
+2026-12-21 on commit 8fb8461 unless a row says otherwise. That run ended in SIGNOFF FAIL. Since
+then the residue-gain deck carries a 10 Gohm node shunt, which completed the residue-gain run at
+slow_cold in fast mode where it had stopped, and the cascode fault is drawn 3 um long; the
+clean-clone CI run of these changes is recorded below the table. The corners are typical (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
+-40 C), each in both modes, with six fixed-seed mismatch samples where a row asks for them. Open
+rows are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| ramp_typ, least code step, typical | at least 1 code | no figure, run stopped at 11.1 us | typ, fast mode | missed (met in the first cut) |
-| ramp, least code step, every corner | at least 1 code | no figure: 6 runs stop, 2 end in a d_cosim time reversal | every corner | open |
-| gain_untrimmed | at most 1 % | 0.0663 % where measured; no figure at slow_cold and fast in slow mode | slow_cold | missed (met in the first cut) |
-| gain_trimmed_typ | at most 0.06 % | 0.00925 % | typ, slow mode | met |
-| gain_trimmed | at most 0.15 % | 0.0693 % where measured; no figure at slow_cold and fast in slow mode | slow_cold | missed (met in the first cut) |
-| gain_trimmed_mismatch | at most 0.06 % | 0.0225 % on 10 samples; no figure on sample 6 | typ sample 6 | missed (met in the first cut) |
-| trim_span | at least 1.5 % | 1.5026 % | fast, fast mode | missed: no figure where the transient stopped (slow_cold, fast in slow mode), 1.517 % printed there |
-| trim_step | at most 0.05 % | 0.04910 % | slow, slow mode | no figure where the transient stopped, 0.0491 % printed there |
-| trim_step_mismatch | at most 0.05 % | 0.05040 % printed on sample 6 | typ sample 6 | open |
-| settling | at most 244 uV | 644 uV; slow_cold stops at its common-mode check | slow, fast mode | open |
-| ota_phase_margin | at least 60 deg | 61.3 deg | fast, fast mode | met |
+| ramp_typ, least code step, typical | at least 1 code | 64 codes, largest error 1 code | typ, fast mode | met |
+| ramp, least code step, every corner | at least 1 code | 63 codes where completed; slow in slow mode stops at 45.09 us | fast, slow mode | open |
+| gain_untrimmed | at most 1 % | 0.0528 % | fast, fast mode | met (slow_cold in fast mode: 0.024 %, run with the shunt) |
+| gain_trimmed_typ | at most 0.06 % | 0.0107 % | typ, fast mode | met |
+| gain_trimmed | at most 0.15 % | 0.0681 % | slow, fast mode | met (slow_cold in fast mode: 0.026 %, run with the shunt) |
+| gain_trimmed_mismatch | at most 0.06 % | 0.0256 % | typ sample 2, slow mode | met |
+| trim_span | at least 1.5 % | 1.5027 % | fast, fast mode | met |
+| trim_step | at most 0.05 % | 0.04902 % | slow, slow mode | met |
+| trim_step_mismatch | at most 0.05 % | 0.04932 % | typ sample 4 | met |
+| settling | at most 244 uV | 639 uV | slow, fast mode | open (168 uV at slow_cold) |
+| ota_phase_margin | at least 60 deg | 61.0 deg | fast, fast mode | met |
 | cmfb_phase_margin | at least 60 deg | 61.0 deg | slow_cold, fast mode | met |
-| startup | at most 1 conversion | 2 at slow_cold; four runs stopped | slow_cold, fast mode | missed (met in the first cut) |
+| startup | at most 1 conversion | 1 on five runs; three stop in the supply ramp | slow_cold, fast in slow mode | open |
 | noise (estimate from .noise, 125 C) | at most 250 uV | 237 uV | fast, fast mode | met |
-| power_fast | at most 1.2 mW | no figure, run stopped (0.600 mW until then) | typ | missed (met in the first cut) |
-| power_slow | at most 0.4 mW | no figure, d_cosim time reversal (0.143 mW until then) | typ | missed (met in the first cut) |
+| power_fast | at most 1.2 mW | 0.597 mW | typ | met |
+| power_slow | at most 0.4 mW | 0.142 mW (stretch 0.25 mW met) | typ | met |
 | model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-The cascode-length fault was not caught in that run: with its patch the stability bench stopped
-at its operating-point check, and a run without a figure is no catch. The patch now draws the
-cascodes 6 um long, which gave 53 degrees at fast in one stability run; it has not been through
-a whole sign-off run.
+The seven ramp runs that completed converted the 16 levels to 31, 95, 159, 224, 288, 352, 416,
+480, 544, 608, 672, 736, 800, 865, 929 and 993 at typical in fast mode, against 32 + 64 j, with
+the output common mode within 8.9 mV of VCM at the end of every first phase 1. The trim search
+picks code 33 at 27 C typical, and code 32 on two of the mismatch samples.
 
-In the sign-off run of the same day on the commit before the input pair went back to 32 um
-(755839b), typical and fast in fast mode converted the ramp to 31, 95, 159, 224, 288, 352, 416,
-480, 544, 608, 672, 736, 801, 865, 929 and 993 (typical), against 32 + 64 j: a least step of 64
-codes and a largest error of 1 code, with the output common mode within 5.3 mV of VCM at the
-end of every first phase 1. The trim search picks code 33 at 27 C typical, and code 32 on two of
-the mismatch samples.
+The planted cascode fault was not caught in that run: drawn 6 um long, its stability run at slow
+in slow mode stopped at the operating-point check, and a run without a figure is no catch. At
+3 um the operating point holds there and the hold margin at fast falls to 55.8 degrees.
 
-The CPU time of that CI's sign-off was 229 CPU-minutes (1970 s on 8 cores), against a budget of
-300, but six of its eight ramp runs stopped early; a ramp run that completes costs about 25
-CPU-minutes under load.
+Converter transients still stop now and then with "timestep too small, cause unrecorded", at a
+clock-source edge or in the supply ramp. The design notes give the analysis and the attempts; the
+stops are a property of the simulation, and a stopped run leaves its row open rather than met.
+
+The sign-off took 580 CPU-minutes (4776 s on 8 cores), against a budget of 300, because the
+converter benches went back to the default charge tolerance to stop fewer runs. A ramp run that
+completes costs about 48 CPU-minutes under load. The design notes have each bench's share and the
+levers left.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
@@ -130,7 +133,7 @@ step and the largest error from the ideal code 32 + 64 j:
 
     make ramp
 
-It takes about 20 CPU-minutes. The bench's run folder is
+It takes about 45 CPU-minutes. The bench's run folder is
 `build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`. The exit
 status is that of `signoff sim`, which judges every row that the ramp bench feeds. The row
 model_agreement has no figure until the real-number model exists, so `make ramp` reports it as not
