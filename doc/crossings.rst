@@ -40,13 +40,16 @@ circuit stands now). The noise bench runs at 125 C at every crossing, as its row
 The settling figures were read from the run logs. The runner first rejected them, because its
 log check took the figure line ``error_uv`` for an ngspice error; the check is fixed and tested.
 
-Four results at the crossings miss a requirement and are listed in ``signoff/pending``:
+Four results at the crossings missed a requirement; three are still listed in ``signoff/pending``:
 
 - fast_hot_low: the OTA's gain falls to 73.1 dB at 0.5 V differential against 74 dB, and its
   hold margin is 59.95 degrees with the 40 um pair. Fast devices at 125 C and 1.08 V have the
   lowest output resistance and the least headroom together. The 32 um pair was not run there.
 - slow_cold: the settling bench stops at its common-mode check, as at the slow_cold corner of
-  the sign-off run (see the design notes).
+  the sign-off run (see the design notes). This crossing is the slow_cold corner itself, and it
+  is mended: with the input switches opened before tracking and the wider first-stage short, the
+  settling bench there gave 168 uV and -2.7 mV of common mode in the sign-off run on commit
+  8fb8461, so it left the open items.
 - every crossing: the bootstrapped switch's largest voltage between two terminals exceeds the
   supply by 50 to 80 mV (1.40 V at 1.32 V at ff_passives_wcs) during edges of under 100 ps,
   as the first cut's design notes record for the corners.
