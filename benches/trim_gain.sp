@@ -1,9 +1,6 @@
 * Brecyl residue gain at two trim codes, each from two conversions of opposite sign
 .include circuits/mdac_core.sp
-* A 10 Gohm shunt on every node, as in the converter decks. Without it slow_cold in fast mode
-* stopped during the supply ramp with "trouble with node vrefp". At fast in slow mode it moved the
-* trimmed gain by 1.4e-5.
-.option reltol=3e-4 itl4=40 rshunt=1e10
+.option reltol=3e-4 itl4=40
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}

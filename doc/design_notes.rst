@@ -370,14 +370,25 @@ lower-case path.
 Residue-gain transients stopped at the supply ramp
 --------------------------------------------------
 
-The residue-gain transient stopped with "timestep too small, trouble with node vrefp" during its
-one-clock supply ramp on three runs of the CI run of 2026-12-21 (fast in slow mode, and mismatch
-sample 6 in both modes), although 1 pF pads on the reference pins had removed the same stop on
-sample 3 of the run before. In the sign-off run on commit 8fb8461 slow_cold in fast mode stopped
-the same way at 97 ns, which left gain_untrimmed, gain_trimmed, trim_span and trim_step without a
-figure there. The deck now carries the 10 Gohm node shunt of the converter decks. With it
-slow_cold in fast mode and fast in slow mode completed (untrimmed 0.024 and 0.051 %, trimmed
-0.026 and 0.003 %), and the trimmed gain at fast in slow mode moved by 1.4e-5.
+The residue-gain transient ramps the core supply over one clock period and sometimes stops there
+with "timestep too small, trouble with node vrefp". A stopped transient voids the whole trim run,
+so the span and step that the run had already printed from its .ac are lost too. Attempts
+recorded:
+
+#. 1 pF pads on the reference pins removed the stop on mismatch sample 3, but the CI run of
+   2026-12-21 still stopped on three runs (fast in slow mode, and sample 6 in both modes).
+#. In the sign-off run on commit 8fb8461 only slow_cold in fast mode stopped (at 97 ns). A
+   10 Gohm node shunt, as in the converter decks, completed that run (untrimmed 0.024 %,
+   trimmed 0.026 %), but in the clean-clone CI run of the same day typical and slow_cold in slow
+   mode stopped instead (at 0.40 and 0.35 us).
+#. References that rise with the core supply instead of sitting at 0.8, 0.3 and 0.55 V from the
+   start, so that no PMOS junction on VREFP is forward-biased while the n-wells are low: slow_cold
+   in slow mode still stopped at 0.35 us (scratch run).
+
+The deck is back at its 8fb8461 form, and gain_untrimmed, gain_trimmed, trim_span and trim_step
+stay open with the seven corner runs that complete. The stops sit in the supply ramp of a
+transient that exists only to reach the operating point. Starting the measured conversions from a
+checked operating point, with the latches set by ``.nodeset``, is the lever left.
 
 Start-up runs that stop in the supply ramp
 ------------------------------------------

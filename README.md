@@ -71,24 +71,22 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), in the sign-off run of
-2026-12-21 on commit 8fb8461 unless a row says otherwise. That run ended in SIGNOFF FAIL. Since
-then the residue-gain deck carries a 10 Gohm node shunt, which completed the residue-gain run at
-slow_cold in fast mode where it had stopped, and the cascode fault is drawn 3 um long; the
-clean-clone CI run of these changes is recorded below the table. The corners are typical (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
--40 C), each in both modes, with six fixed-seed mismatch samples where a row asks for them. Open
-rows are listed in `signoff/pending`.
+2026-12-21 on commit 8fb8461, whose circuits, benches and scripts are the ones here. That run
+ended in SIGNOFF FAIL. The only change to what it ran is the cascode fault, now drawn 3 um long.
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
+where a row asks for them. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | ramp_typ, least code step, typical | at least 1 code | 64 codes, largest error 1 code | typ, fast mode | met |
 | ramp, least code step, every corner | at least 1 code | 63 codes where completed; slow in slow mode stops at 45.09 us | fast, slow mode | open |
-| gain_untrimmed | at most 1 % | 0.0528 % | fast, fast mode | met (slow_cold in fast mode: 0.024 %, run with the shunt) |
+| gain_untrimmed | at most 1 % | 0.0528 % on seven runs; slow_cold in fast mode stops in its supply ramp | fast, fast mode | open |
 | gain_trimmed_typ | at most 0.06 % | 0.0107 % | typ, fast mode | met |
-| gain_trimmed | at most 0.15 % | 0.0681 % | slow, fast mode | met (slow_cold in fast mode: 0.026 %, run with the shunt) |
+| gain_trimmed | at most 0.15 % | 0.0681 % on seven runs; slow_cold in fast mode stops in its supply ramp | slow, fast mode | open |
 | gain_trimmed_mismatch | at most 0.06 % | 0.0256 % | typ sample 2, slow mode | met |
-| trim_span | at least 1.5 % | 1.5027 % | fast, fast mode | met |
-| trim_step | at most 0.05 % | 0.04902 % | slow, slow mode | met |
+| trim_span | at least 1.5 % | 1.5027 % on seven runs (1.5173 % printed at slow_cold before the stop) | fast, fast mode | open |
+| trim_step | at most 0.05 % | 0.04902 % on seven runs (0.04899 % printed at slow_cold before the stop) | slow, slow mode | open |
 | trim_step_mismatch | at most 0.05 % | 0.04932 % | typ sample 4 | met |
 | settling | at most 244 uV | 639 uV | slow, fast mode | open (168 uV at slow_cold) |
 | ota_phase_margin | at least 60 deg | 61.0 deg | fast, fast mode | met |
