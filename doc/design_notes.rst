@@ -423,7 +423,8 @@ CPU time of the sign-off
 ------------------------
 
 The sign-off run of 2026-12-21 on commit 8fb8461 took 580 CPU-minutes (4776 s on 8 cores),
-against a budget of 300. The shares below are the sums of each bench's run times, read from the
+against a budget of 300, and the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s)
+on a less loaded machine, where a completed ramp run took 38 to 40 CPU-minutes. The shares below are the sums of each bench's run times, read from the
 run folders of that run (each run had one core).
 
 .. list-table::

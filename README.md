@@ -105,14 +105,18 @@ picks code 33 at 27 C typical, and code 32 on two of the mismatch samples.
 
 The planted cascode fault was not caught in that run: drawn 6 um long, its stability run at slow
 in slow mode stopped at the operating-point check, and a run without a figure is no catch. At
-3 um the operating point holds there and the hold margin at fast falls to 55.8 degrees.
+3 um the operating point holds there and the hold margin at fast falls to 55.8 degrees, and the
+CI run of commit da5eabb caught it.
 
 Converter transients still stop now and then with "timestep too small, cause unrecorded", at a
 clock-source edge or in the supply ramp. The design notes give the analysis and the attempts; the
 stops are a property of the simulation, and a stopped run leaves its row open rather than met.
 
-The sign-off took 580 CPU-minutes (4776 s on 8 cores), against a budget of 300, because the
-converter benches went back to the default charge tolerance to stop fewer runs. A ramp run that
+The sign-off took 580 CPU-minutes (4776 s on 8 cores) in that run, and 494 CPU-minutes (4206 s)
+in the clean-clone CI run of commit da5eabb, against a budget of 300, because the converter
+benches went back to the default charge tolerance to stop fewer runs. That CI run also caught the
+3 um cascode fault; its residue-gain deck carried a node shunt that has since been taken out
+again (see the design notes). A ramp run that
 completes costs about 48 CPU-minutes under load. The design notes have each bench's share and the
 levers left.
 
