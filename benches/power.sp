@@ -1,13 +1,4 @@
 * Brecyl supply power over two conversions after a settling one
-* Charge tolerance at the ngspice default and a 10 Gohm shunt on every node. With 1e-13 the fF
-* nodes of the latches and the clock generator had no truncation control, steps of up to a print
-* step crossed their edges, and Newton then failed at every smaller step ("timestep too small,
-* cause unrecorded"). Over five supply ramps with shifted print steps the 10 Gohm shunt stopped
-* none and 1 Tohm stopped two. By estimate it takes about 40 uV from a top plate in a conversion.
-* XSPICE forces trtol to 1. The logic's outputs follow the clock by 1 ns rather than 0.1 ns, so
-* that d_cosim seldom has to cut an analog step after an output. A cut step that then failed sent
-* the Icarus time backwards ("time reversal") in slow-mode runs.
-.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 chgtol=1e-14 rshunt=1e10
 
 .param tclk = {(1+3*slow)/5.5e6}
 .param tfirst = {2*tclk}
