@@ -72,7 +72,8 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 All figures are from the schematic (no layout is extracted yet), in the sign-off run of
 2026-12-21 on commit 8fb8461, whose circuits, benches and scripts are the ones here. That run
-ended in SIGNOFF FAIL. The only change to what it ran is the cascode fault, now drawn 3 um long.
+ended in SIGNOFF FAIL. Since then the cascode fault is drawn 3 um long, and the converter decks'
+options moved into their shared include unchanged (start-up at typical gave the same figures).
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
 where a row asks for them. Open rows are listed in `signoff/pending`.
