@@ -13,6 +13,11 @@
 * the clock generator and comparators have no preferred state, so an operating point is not searched.
 * A 50 ns ramp stopped runs with 'timestep too small'.
 vdd vdd 0 pwl(0 0 {tclk} {vdd})
+* A corner of this source every 1/200 of the supply ramp, so that the time step stays short
+* while the supply passes 0.5 V, where the two-phase loop of the clock generator resolves.
+* Longer steps there left Newton with no solution at any shorter step (see the design notes).
+vpace pace 0 pulse(0 1 0 {tclk/200} {tclk/200} {tclk/200} {tclk/50} 50)
+rpace pace 0 1meg
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=1n
 

@@ -17,6 +17,11 @@
 * The core supply comes up in one clock period and the run starts from zero charge, because the
 * latches of the clock generator have no preferred state for an operating point.
 vdd vdd 0 pwl(0 0 {tclk} {vdd})
+* A corner of this source every 1/200 of the supply ramp, so that the time step stays short
+* while the supply passes 0.5 V, where the two-phase loop of the clock generator resolves.
+* Longer steps there left Newton with no solution at any shorter step (see the design notes).
+vpace pace 0 pulse(0 1 0 {tclk/200} {tclk/200} {tclk/200} {tclk/50} 50)
+rpace pace 0 1meg
 vddb vddb 0 {vdd}
 vrp vrefp_src 0 0.8
 vrn vrefn_src 0 0.3

@@ -22,70 +22,8 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * trim code 32
-* These 63 lines stand in for benches/trim_lines.inc, which is not in this branch yet.
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 {vdd}
-vt4 t4 0 {vdd}
-vt5 t5 0 {vdd}
-vt6 t6 0 {vdd}
-vt7 t7 0 {vdd}
-vt8 t8 0 {vdd}
-vt9 t9 0 {vdd}
-vt10 t10 0 {vdd}
-vt11 t11 0 {vdd}
-vt12 t12 0 {vdd}
-vt13 t13 0 {vdd}
-vt14 t14 0 {vdd}
-vt15 t15 0 {vdd}
-vt16 t16 0 {vdd}
-vt17 t17 0 {vdd}
-vt18 t18 0 {vdd}
-vt19 t19 0 {vdd}
-vt20 t20 0 {vdd}
-vt21 t21 0 {vdd}
-vt22 t22 0 {vdd}
-vt23 t23 0 {vdd}
-vt24 t24 0 {vdd}
-vt25 t25 0 {vdd}
-vt26 t26 0 {vdd}
-vt27 t27 0 {vdd}
-vt28 t28 0 {vdd}
-vt29 t29 0 {vdd}
-vt30 t30 0 {vdd}
-vt31 t31 0 {vdd}
-vt32 t32 0 0
-vt33 t33 0 0
-vt34 t34 0 0
-vt35 t35 0 0
-vt36 t36 0 0
-vt37 t37 0 0
-vt38 t38 0 0
-vt39 t39 0 0
-vt40 t40 0 0
-vt41 t41 0 0
-vt42 t42 0 0
-vt43 t43 0 0
-vt44 t44 0 0
-vt45 t45 0 0
-vt46 t46 0 0
-vt47 t47 0 0
-vt48 t48 0 0
-vt49 t49 0 0
-vt50 t50 0 0
-vt51 t51 0 0
-vt52 t52 0 0
-vt53 t53 0 0
-vt54 t54 0 0
-vt55 t55 0 0
-vt56 t56 0 0
-vt57 t57 0 0
-vt58 t58 0 0
-vt59 t59 0 0
-vt60 t60 0 0
-vt61 t61 0 0
-vt62 t62 0 0
+.param code = 32
+.include benches/trim_lines.inc
 
 * One core per configuration, each with its own bias, because the OTA feeds the CMFB reference
 * diode in the bias. The sub-ADC sits on the C1 bottom plates and the input switches on b1p and

@@ -8,6 +8,11 @@
 
 * Core supply ramps from zero; the bench's own drivers are up from the start
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* A corner of this source every 1/200 of the supply ramp, so that the time step stays short
+* while the supply passes 0.5 V, where the two-phase loop of the clock generator resolves.
+* Longer steps there left Newton with no solution at any shorter step (see the design notes).
+vpace pace 0 pulse(0 1 0 {tramp/200} {tramp/200} {tramp/200} {tramp/50} 50)
+rpace pace 0 1meg
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=1n
 
