@@ -325,6 +325,13 @@ time points:
    of five. This pair, with the logic's outputs 1 ns after the clock, is in the ramp, power and
    start-up decks now.
 
+With the supply ramp paced as well (see "Supply ramps that stop where the clock generator's loop
+resolves"), the clean-clone CI rehearsal of 2026-12-21 on commit 30fb4e2 completed seven of the
+eight ramps again, but a different one stopped: slow in slow mode, which had stopped at 45.09 us,
+converted all 16 levels, and slow_cold in slow mode, which had completed, stopped at 77.09 us,
+on a clock-source edge (104 clocks after the first). The pacing changes only the first clock
+period, so the later stops follow the time points that the supply ramp leaves behind.
+
 Common mode after a large step at slow_cold
 -------------------------------------------
 
@@ -385,10 +392,11 @@ recorded:
    start, so that no PMOS junction on VREFP is forward-biased while the n-wells are low: slow_cold
    in slow mode still stopped at 0.35 us (scratch run).
 
-The deck is back at its 8fb8461 form, and gain_untrimmed, gain_trimmed, trim_span and trim_step
-stay open with the seven corner runs that complete. The stops sit in the supply ramp of a
-transient that exists only to reach the operating point. Starting the measured conversions from a
-checked operating point, with the latches set by ``.nodeset``, is the lever left.
+#. A supply ramp paced by breakpoints every 1/200 of its length (see "Supply ramps that stop
+   where the clock generator's loop resolves"): slow_cold in fast mode completed in a scratch
+   run, and in the clean-clone CI rehearsal of 2026-12-21 on commit 30fb4e2 all twenty trim runs
+   completed. gain_untrimmed, gain_trimmed, trim_span and trim_step are met there (worst 0.0528 %,
+   0.0681 %, 1.5027 % and 0.04902 %).
 
 Start-up runs that stop in the supply ramp
 ------------------------------------------
@@ -402,10 +410,52 @@ The start-up deck ramps the supply over 1 us with the clock running. Attempts re
 #. ``chgtol=1e-14`` with the 10 Gohm shunt (sign-off run on commit 8fb8461): fast in slow mode
    stopped at 0.31 us and slow_cold at 0.48 and 0.88 us, all in the supply ramp with "cause
    unrecorded". The five runs that completed settled in one conversion.
+#. The supply ramp paced by breakpoints every 1/200 of its length (5 ns here): the three runs
+   that had stopped completed in scratch runs, and in the clean-clone CI rehearsal of 2026-12-21
+   on commit 30fb4e2 all eight runs settled in one conversion, so the row is met.
 
-The stops are the ones analysed under "Converter runs that stop at clock edges", and they are a
-property of the simulation, not of the circuit: a stopped run says nothing about the start-up of
-the macro. The row stays open with the runs that completed.
+Supply ramps that stop where the clock generator's loop resolves
+----------------------------------------------------------------
+
+A scratch copy of the ramp deck at slow_cold in slow mode, with ``set xtrtol=7`` (see "CPU time
+of the sign-off"), stopped at 0.353 us of its 0.727 us supply ramp, with the supply at 0.52 V and
+"cause unrecorded", in 20 CPU-s. The stop stayed between 0.35 and 0.40 us with each of these
+changes, one at a time: abstol 1e-12, vntol 1e-6, a 100 Tohm shunt instead of 10 Gohm, gmin
+1e-10, gear integration, reltol 1e-3, chgtol 1e-15, 1000 iterations a time point, the logic's
+input threshold at 0.4 or 0.6 of VDD, and references that rise with the supply. So it is set by
+the state of the circuit, not by one sequence of time points.
+
+Moving blocks one at a time onto a steady supply found where. With the clock generator on the
+steady supply the run passed 1 us; with the bias, the sub-ADC, the input switches or the MDAC
+core there instead, it still stopped. Within the clock generator, the two-phase non-overlap
+loop (input inverter, the two NOR gates, their buffers and the delay cell) was the one group
+whose steady supply removed the stop; the comparator-clock chain, the tracking latch, the DAC
+decode and the SLOW buffers on the steady supply did not. At 0.52 V every node of that loop sat
+between 0.15 and 0.30 V, where its gates have a loop gain near one. As the supply rises the loop
+leaves that point, and after a 3.6 ns step across it Newton found no solution at any shorter
+step. The same deck with its supply ramp drawn as 50 linear pieces stopped at 0.39 us; drawn as
+200 pieces, so that a breakpoint falls every 3.6 ns, it passed 1 us with 980 time points.
+
+Fix: every deck that ramps its supply (ramp, power, start-up, settling and residue gain) has a
+pulse source on a node of its own whose corners fall every 1/200 of the ramp, 50 pulses and no
+more. ngspice cuts the step at each corner, so the step stays short while the supply rises and
+is free again after the ramp. The supply keeps its shape and its length of one clock period
+(1 us in the start-up deck). With the options of the decks unchanged, the four runs of the
+sign-off on commit 8fb8461 that had stopped in a supply ramp completed (scratch runs of
+2026-12-21 on the schematic): start-up at fast in slow mode and at slow_cold in both modes, each
+settled in one conversion; residue gain at slow_cold in fast mode, untrimmed 0.02541 %, trimmed
+0.0247 %, span 1.5173 % and step 0.04899 %.
+
+The stops at clock edges after the ramp are a different case and are not changed by this: with
+``xtrtol=7`` the typical run in fast mode stopped at 12.6375 us both without and with the
+pacing source.
+
+In the clean-clone CI rehearsal of 2026-12-21 on commit 30fb4e2 every start-up, residue-gain and
+settling run completed, but the power deck's slow-mode run, which had completed in every earlier
+sign-off, stopped on a clock-source edge at 12.36 us, 15 clocks after the first: the pacing moves
+the time points that the later clock edges start from. The power deck therefore keeps the
+unpaced ramp, with which both of its runs have completed each time (sign-off runs on 8fb8461,
+da5eabb and f5ce6b2, and single-bench runs of 2026-12-21).
 
 Planted cascode fault
 ---------------------
@@ -423,9 +473,11 @@ CPU time of the sign-off
 ------------------------
 
 The sign-off run of 2026-12-21 on commit 8fb8461 took 580 CPU-minutes (4776 s on 8 cores),
-against a budget of 300, and the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s)
-on a less loaded machine, where a completed ramp run took 38 to 40 CPU-minutes. The shares below are the sums of each bench's run times, read from the
-run folders of that run (each run had one core).
+the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s), and the clean-clone CI
+rehearsal of commit 30fb4e2 624 CPU-minutes (5484 s), against a budget of 300. During the first
+hour of that rehearsal two scratch ramp runs shared the machine. The shares below are the sums of
+each bench's run times in the rehearsal, read from its run folders (each run had one core, so
+under load a share is somewhat above its CPU).
 
 .. list-table::
    :header-rows: 1
@@ -436,45 +488,83 @@ run folders of that run (each run had one core).
      - Per run
    * - ramp
      - 8
-     - 364
-     - 48 (one run stopped at a third)
+     - 384
+     - 48 (one run stopped at 77 us of 138)
    * - trim
      - 20
-     - 126
-     - 6.3
-   * - settling
-     - 8
-     - 33
-     - 4.1
+     - 154
+     - 7.7
    * - startup
      - 8
-     - 31
-     - 6 (three runs stopped in the supply ramp)
+     - 55
+     - 6.9 (paced 1 us ramp)
+   * - settling
+     - 8
+     - 35
+     - 4.4
    * - stability
      - 8
-     - 18
-     - 2.2
+     - 17
+     - 2.1
    * - power
      - 2
-     - 15
-     - 7.3
+     - 14
+     - 6.9 (one run stopped at 12 us)
    * - cascode fault (stability)
      - 8
-     - 12
-     - 1.5
+     - 11.5
+     - 1.4
    * - noise
      - 8
      - 4
-     - 0.4
+     - 0.5
+
+The paced supply ramp made the start-up runs dearer (6.9 minutes a run against 3.9), because its
+1 us ramp at 5 ns a corner takes more time points than the two conversions after it.
 
 The converter benches went back to the default charge tolerance (see above), which doubled their
 time points: a ramp run that completes costs about 48 CPU-minutes under CI's load, against about
 25 with ``chgtol=1e-13``, so the ramp alone is over the budget. This run would not finish inside
-120 minutes on a 2-core machine. About half of a ramp's time points are taken at the print step
-in the quiet part of each phase and half at the clock edges. The levers not yet taken are a
-longer print step with the supply ramp paced by its own corners (about 30 % of the ramp), a
-clock source without corners, and, for the trim bench, sharing the typical-condition transient
-and search between the runs of one sample (about 30 CPU-minutes).
+120 minutes on a 2-core machine.
+
+Attempts to cut the ramp's time points, in scratch copies of the ramp deck on commit f5ce6b2
+(2026-12-21, schematic, one ngspice a run). The reference is three conversions (35 clocks) at
+typical in fast mode: 14141 time points of which 3090 rejected, 50991 iterations and 428 CPU-s,
+380 of them in device loading. Of the accepted points, 70 % lie within 3.4 ns after a clock edge
+and 30 % at the print step (a hundredth of a clock) in the quiet part of each phase.
+
+#. ``set xtrtol=7``. ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device
+   is present, and this variable keeps the truncation control of the decks without one. The
+   three conversions took 6017 time points (315 rejected) and 222 CPU-s, with the same output
+   common modes within 0.6 mV. In full runs, though, six of the eight corner runs stopped at
+   least once, at clock edges: typical in fast mode at 12.64 us in two batches, typical in slow
+   mode at 20.36 us, slow in slow mode at 7.64 us, slow_cold in fast mode at 6.09 us ("trouble
+   with node vrefn"), slow_cold in slow mode at 0.35 and 27.28 us, and fast in fast mode at
+   1.00 us. The other runs were stopped unfinished when the batch was given up.
+#. ``xtrtol`` 2 and 3: 10857 and 8981 time points, 437 and 397 CPU-s under load, under 10 %.
+#. A print step of a 25th of a clock at trtol 1: 11885 time points and 391 CPU-s, 9 %. With
+   ``xtrtol=7`` as well it stopped at 0.55 us, at the first clock edge.
+#. ``chgtol=1e-13`` with the paced supply ramp: typical in fast mode stopped at 1.09 us, at a
+   clock-source edge.
+#. The core transient with no XSPICE device, so at trtol 7: TRK and ZSEL from PWL sources on
+   a schedule written by hand after the sequencer, the trim lines from the shared include, and
+   the digits decoded afterwards from the saved comparator outputs. Typical in fast mode took
+   168 accepted time points a clock, against 316 with d_cosim, but stopped at 18.9 us, and slow
+   in slow mode at 97.1 us, both with "trouble with node vrefp". The decoded codes went wrong
+   from the fourth level on (and at once in slow mode), so the hand-made schedule did not match
+   the sequencer, and these two runs say little more than that trtol 7 stops here as well.
+
+In the residue-gain transient, whose figures are differences of a few hundred microvolts, a
+looser reltol moved the code-32 gain at typical: by 0.0037 % at 6e-4 and by 0.0126 % at 1e-3,
+against 2.000825 at 3e-4 (scratch runs of one transient each). The deck keeps 3e-4.
+
+Each cut that takes fewer time points makes runs stop, typical in fast mode among them, whose
+row ramp_typ is met; none is in the decks. The sum needed is about half of today's, and trtol
+itself is the lever: every run at trtol 7, with or without XSPICE, stopped sooner or later,
+while at trtol 1 seven of eight ramps complete. What makes the wider steps fail is not known
+yet. The two stops with the XSPICE device taken out name VREFP, whose 50 ohm source and 1 pF pad
+form a node of 50 ps, much faster than any step the truncation control takes there, so the
+reference pins' model is the next thing to look at.
 
 What was cut earlier: the settling reference is the same phase held to 250 ns in one transient
 instead of a second run with a ten times longer phase; the start-up deck runs two conversions after

@@ -70,10 +70,10 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the sign-off run of
-2026-12-21 on commit 8fb8461, whose circuits, benches and scripts are the ones here. That run
-ended in SIGNOFF FAIL. Since then the cascode fault is drawn 3 um long, and the converter decks'
-options moved into their shared include unchanged (start-up at typical gave the same figures).
+All figures are from the schematic (no layout is extracted yet), in the clean-clone CI rehearsal
+of 2026-12-21 on commit 30fb4e2, whose circuits, benches and scripts are the ones here except the
+power deck, which has gone back to its unpaced supply ramp (see below). That run ended in SIGNOFF
+FAIL: the paced power run in slow mode stopped, and the rows still open failed as listed.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
 where a row asks for them. Open rows are listed in `signoff/pending`.
@@ -81,18 +81,18 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | ramp_typ, least code step, typical | at least 1 code | 64 codes, largest error 1 code | typ, fast mode | met |
-| ramp, least code step, every corner | at least 1 code | 63 codes where completed; slow in slow mode stops at 45.09 us | fast, slow mode | open |
-| gain_untrimmed | at most 1 % | 0.0528 % on seven runs; slow_cold in fast mode stops in its supply ramp | fast, fast mode | open |
+| ramp, least code step, every corner | at least 1 code | 63 codes where completed; slow_cold in slow mode stops at 77.09 us | fast, slow mode | open |
+| gain_untrimmed | at most 1 % | 0.0528 % | fast, fast mode | met |
 | gain_trimmed_typ | at most 0.06 % | 0.0107 % | typ, fast mode | met |
-| gain_trimmed | at most 0.15 % | 0.0681 % on seven runs; slow_cold in fast mode stops in its supply ramp | slow, fast mode | open |
+| gain_trimmed | at most 0.15 % | 0.0681 % | slow, fast mode | met |
 | gain_trimmed_mismatch | at most 0.06 % | 0.0256 % | typ sample 2, slow mode | met |
-| trim_span | at least 1.5 % | 1.5027 % on seven runs (1.5173 % printed at slow_cold before the stop) | fast, fast mode | open |
-| trim_step | at most 0.05 % | 0.04902 % on seven runs (0.04899 % printed at slow_cold before the stop) | slow, slow mode | open |
+| trim_span | at least 1.5 % | 1.5027 % | fast, fast mode | met |
+| trim_step | at most 0.05 % | 0.04902 % | slow, slow mode | met |
 | trim_step_mismatch | at most 0.05 % | 0.04932 % | typ sample 4 | met |
 | settling | at most 244 uV | 639 uV | slow, fast mode | open (168 uV at slow_cold) |
 | ota_phase_margin | at least 60 deg | 61.0 deg | fast, fast mode | met |
 | cmfb_phase_margin | at least 60 deg | 61.0 deg | slow_cold, fast mode | met |
-| startup | at most 1 conversion | 1 on five runs; three stop in the supply ramp | slow_cold, fast in slow mode | open |
+| startup | at most 1 conversion | 1 on all eight runs | every corner | met |
 | noise (estimate from .noise, 125 C) | at most 250 uV | 237 uV | fast, fast mode | met |
 | power_fast | at most 1.2 mW | 0.597 mW | typ | met |
 | power_slow | at most 0.4 mW | 0.142 mW (stretch 0.25 mW met) | typ | met |
@@ -101,25 +101,27 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 
 The seven ramp runs that completed converted the 16 levels to 31, 95, 159, 224, 288, 352, 416,
 480, 544, 608, 672, 736, 800, 865, 929 and 993 at typical in fast mode, against 32 + 64 j, with
-the output common mode within 8.9 mV of VCM at the end of every first phase 1. The trim search
-picks code 33 at 27 C typical, and code 32 on two of the mismatch samples.
+the output common mode within 9.0 mV of VCM at the end of every first phase 1. The trim search
+picks code 33 at 27 C typical, and code 32 on two of the mismatch samples. The planted cascode
+fault was caught (hold margin 55.8 degrees at fast in fast mode).
 
-The planted cascode fault was not caught in that run: drawn 6 um long, its stability run at slow
-in slow mode stopped at the operating-point check, and a run without a figure is no catch. At
-3 um the operating point holds there and the hold margin at fast falls to 55.8 degrees, and the
-CI run of commit da5eabb caught it.
+Converter transients still stop now and then with "timestep too small, cause unrecorded". The
+stops in the supply ramps are gone: the clock generator's two-phase loop resolves near 0.5 V of
+supply, and the decks now keep the time step short there with a source whose corners fall every
+1/200 of the ramp. That made the start-up and residue-gain runs complete at every corner. One ramp
+run (slow_cold in slow mode) still stops at a clock edge, 77 us into the run. The power deck
+keeps the unpaced ramp, because paced, its slow-mode run stopped at a clock edge in the rehearsal;
+its two figures in the table come from single-bench runs of the deck as committed here
+(2026-12-21: 0.5969 and 0.1425 mW), the same as in the sign-off on commit 8fb8461. The design notes give the
+analysis and the attempts; a stopped run leaves its row open rather than met.
 
-Converter transients still stop now and then with "timestep too small, cause unrecorded", at a
-clock-source edge or in the supply ramp. The design notes give the analysis and the attempts; the
-stops are a property of the simulation, and a stopped run leaves its row open rather than met.
-
-The sign-off took 580 CPU-minutes (4776 s on 8 cores) in that run, and 494 CPU-minutes (4206 s)
-in the clean-clone CI run of commit da5eabb, against a budget of 300, because the converter
-benches went back to the default charge tolerance to stop fewer runs. That CI run also caught the
-3 um cascode fault; its residue-gain deck carried a node shunt that has since been taken out
-again (see the design notes). A ramp run that
-completes costs about 48 CPU-minutes under load. The design notes have each bench's share and the
-levers left.
+The sign-off took 624 CPU-minutes (5484 s on 8 cores) in the rehearsal, against a budget of 300;
+scratch runs on the same machine added load during its first hour. The ramp takes about 48
+CPU-minutes a run under load and the residue-gain bench about 8, so the ramp alone is over the
+budget. Every cut of the ramp's time points tried so far (a truncation tolerance of 7 instead of
+the 1 that XSPICE sets, a longer print step, a looser charge tolerance) halved the time or less
+and made runs stop, the met typical run among them. The design notes have each bench's share and
+these attempts.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
