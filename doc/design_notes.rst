@@ -558,10 +558,12 @@ In the residue-gain transient, whose figures are differences of a few hundred mi
 looser reltol moved the code-32 gain at typical: by 0.0037 % at 6e-4 and by 0.0126 % at 1e-3,
 against 2.000825 at 3e-4 (scratch runs of one transient each). The deck keeps 3e-4.
 
-Each cut that takes fewer time points makes runs stop, typical in fast mode among them, whose
-row ramp_typ is met; none is in the decks. The sum needed is about half of today's, and trtol
-itself is the lever: every run at trtol 7, with or without XSPICE, stopped sooner or later,
-while at trtol 1 seven of eight ramps complete. What makes the wider steps fail is not known
+The two cuts that would matter (trtol 7 and the looser charge tolerance) made full runs stop,
+typical in fast mode among them, whose row ramp_typ is met; the small ones (trtol 2 or 3, the
+longer print step at trtol 1) were run only on the three-conversion segment. None is in the
+decks. The sum needed is about half of today's, and trtol itself is the lever: of the full ramp
+runs at trtol 7, with or without XSPICE, ten stopped and none finished (the others were stopped
+unfinished), while at trtol 1 seven of eight ramps complete. What makes the wider steps fail is not known
 yet. The two stops with the XSPICE device taken out name VREFP, whose 50 ohm source and 1 pF pad
 form a node of 50 ps, much faster than any step the truncation control takes there, so the
 reference pins' model is the next thing to look at.

@@ -118,10 +118,10 @@ analysis and the attempts; a stopped run leaves its row open rather than met.
 The sign-off took 624 CPU-minutes (5484 s on 8 cores) in the rehearsal, against a budget of 300;
 scratch runs on the same machine added load during its first hour. The ramp takes about 48
 CPU-minutes a run under load and the residue-gain bench about 8, so the ramp alone is over the
-budget. Every cut of the ramp's time points tried so far (a truncation tolerance of 7 instead of
-the 1 that XSPICE sets, a longer print step, a looser charge tolerance) halved the time or less
-and made runs stop, the met typical run among them. The design notes have each bench's share and
-these attempts.
+budget. A truncation tolerance of 7 instead of the 1 that XSPICE sets halved the ramp's time,
+and a looser charge tolerance would cut it too, but both made full ramps stop, the met typical run
+among them; a longer print step or a tolerance of 2 or 3 saved under 10 % on a three-conversion
+segment and was not run to the end. The design notes have each bench's share and these attempts.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
