@@ -1,13 +1,22 @@
 * Brecyl converter testbench periphery: references, clock, reset, trim code, logic and core
-* Charge tolerance at the ngspice default and a 10 Gohm shunt on every node. With 1e-13 the fF
-* nodes of the latches and the clock generator had no truncation control, steps of up to a print
-* step crossed their edges, and Newton then failed at every smaller step ("timestep too small,
-* cause unrecorded"). Over five supply ramps with shifted print steps the 10 Gohm shunt stopped
-* none and 1 Tohm stopped two. By estimate it takes about 40 uV from a top plate in a conversion.
-* XSPICE forces trtol to 1. The logic's outputs follow the clock by 1 ns rather than 0.1 ns, so
-* that d_cosim seldom has to cut an analog step after an output. A cut step that then failed sent
-* the Icarus time backwards ("time reversal") in slow-mode runs.
-.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 chgtol=1e-14 rshunt=1e10
+* Truncation control. ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE
+* device is present; xtrtol keeps 7, as in the decks without one, and chgtol is a seventh of the
+* former 1e-14. The product of the two sets the tolerance of every node whose charge is under
+* chgtol (the fF nodes of the latches, gates and the clock generator), so those keep the control
+* that they had at trtol 1 and chgtol 1e-14, and only the nodes of large charge (MIM and Miller
+* capacitors, pads) get the looser default. With trtol 7 and chgtol 1e-14 the fF nodes had no
+* truncation control: a whole chain of the clock generator flipped within one 52 ps step, and
+* Newton then failed at every smaller step ("timestep too small, cause unrecorded"); with chgtol
+* 1e-13 and trtol 1 the same. See the design notes for the CPU that this saves.
+.control
+set xtrtol=7
+.endc
+* A 10 Gohm shunt on every node. Over five supply ramps with shifted print steps it stopped none
+* and 1 Tohm stopped two. By estimate it takes about 40 uV from a top plate in a conversion.
+* The logic's outputs follow the clock by 1 ns rather than 0.1 ns, so that d_cosim seldom has to
+* cut an analog step after an output. A cut step that then failed sent the Icarus time backwards
+* ("time reversal") in slow-mode runs.
+.option xmu=0.45 reltol=2e-3 itl4=100 abstol=1e-9 vntol=1e-5 chgtol=1.4e-15 rshunt=1e10
 
 .include circuits/mdac_core.sp
 .include circuits/adc_core.sp
@@ -34,6 +43,12 @@ rslow slow_src slowin 1k
 * Clock through a kit inverter, first rising edge at tfirst
 vclk clk_src 0 pulse({vdd} 0 {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
+* Corners of this source 1.0 to 0.7 ns before every clock edge, so that the step that reaches an
+* edge is at most 0.7 ns. After longer steps into a clock-source edge (3.6 ns and more), Newton
+* found no solution at any step after the edge, in a quiet circuit ("timestep too small, cause
+* unrecorded"); see the design notes.
+vedge edge 0 pulse(0 1 {tfirst - 1n} 0.1n 0.1n 0.1n {tclk/2})
+redge edge 0 1meg
 
 * Reset, released half a clock before the first rising edge
 vrst rst_src 0 pwl(0 0 {tfirst - tclk/2} 0 {tfirst - tclk/2 + 1n} {vdd})

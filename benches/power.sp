@@ -23,8 +23,9 @@ rinn inn_src inn 500
 
 * Conversions start at the second rising edge after reset
 .csparam tstart = {tfirst + 12*tclk}
-* Print step, and so the largest time step, scales with the clock
-.csparam tstep = {tclk/100}
+* Print step, and so the largest time step: a fiftieth of the clock. Between clock edges the
+* truncation control allows longer steps; at a hundredth a third of a period's points were there.
+.csparam tstep = {tclk/50}
 .csparam tstop = {tfirst + 34*tclk}
 .csparam vsupply = {vdd}
 

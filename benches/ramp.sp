@@ -62,8 +62,9 @@ rinn inn_src inn 500
 cpadinp inp 0 1p
 cpadinn inn 0 1p
 
-* Print step, and so the largest time step, scales with the clock
-.csparam tstep = {tclk/100}
+* Print step, and so the largest time step: a fiftieth of the clock. Between clock edges the
+* truncation control allows longer steps; at a hundredth a third of a period's points were there.
+.csparam tstep = {tclk/50}
 .csparam tstop = {tsample(16) + 11*tclk + 20n}
 
 * End of cycle 1's phase 1, where the first decision reads the held sample

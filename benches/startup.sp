@@ -26,8 +26,9 @@ rinn inn_src inn 500
 .csparam tconv = {11*tclk}
 .csparam tramp_end = {tramp}
 .csparam vcm_target = {vcm_level}
-* Print step, and so the largest time step, scales with the clock
-.csparam tstep = {tclk/100}
+* Print step, and so the largest time step: a fiftieth of the clock. Between clock edges the
+* truncation control allows longer steps; at a hundredth a third of a period's points were there.
+.csparam tstep = {tclk/50}
 .csparam tstop = {tramp + 2*11*tclk + 2n}
 
 .control
