@@ -1,13 +1,13 @@
 * Brecyl converter testbench periphery: references, clock, reset, trim code, logic and core
 * Truncation control. ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE
 * device is present; xtrtol keeps 7, as in the decks without one, and chgtol is a seventh of the
-* former 1e-14. The product of the two sets the tolerance of every node whose charge is under
-* chgtol (the fF nodes of the latches, gates and the clock generator), so those keep the control
-* that they had at trtol 1 and chgtol 1e-14, and only the nodes of large charge (MIM and Miller
-* capacitors, pads) get the looser default. With trtol 7 and chgtol 1e-14 the fF nodes had no
-* truncation control: a whole chain of the clock generator flipped within one 52 ps step, and
-* Newton then failed at every smaller step ("timestep too small, cause unrecorded"); with chgtol
-* 1e-13 and trtol 1 the same. See the design notes for the CPU that this saves.
+* former 1e-14. The product of the two sets the tolerance of every charge under 1.4 fC (the fF
+* nodes of the latches, gates and the clock generator), so those keep the control that they had
+* at trtol 1 and chgtol 1e-14; charges of 1.4 to 10 fC get up to 7 times looser control, and the
+* large ones (MIM and Miller capacitors, pads) the default of ngspice. With trtol 7 and chgtol
+* 1e-14 the fF nodes had no truncation control: a whole chain of the clock generator flipped
+* within one 52 ps step, and Newton then failed at every shorter step ("timestep too small, cause
+* unrecorded"); with chgtol 1e-13 and trtol 1 the same. The design notes give the CPU saved.
 .control
 set xtrtol=7
 .endc
@@ -44,9 +44,9 @@ rslow slow_src slowin 1k
 vclk clk_src 0 pulse({vdd} 0 {tfirst} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 xclkdrv clk clk_src vddb 0 sg13g2_inv_4
 * Corners of this source 1.0 to 0.7 ns before every clock edge, so that the step that reaches an
-* edge is at most 0.7 ns. After longer steps into a clock-source edge (3.6 ns and more), Newton
-* found no solution at any step after the edge, in a quiet circuit ("timestep too small, cause
-* unrecorded"); see the design notes.
+* edge is at most 0.7 ns. When a step of the print step's length (1.8 to 14.5 ns) reached a
+* clock-source edge in a quiet circuit, Newton sometimes found no solution at any step after the
+* edge ("timestep too small, cause unrecorded"); see the design notes.
 vedge edge 0 pulse(0 1 {tfirst - 1n} 0.1n 0.1n 0.1n {tclk/2})
 redge edge 0 1meg
 

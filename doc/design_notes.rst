@@ -332,6 +332,23 @@ converted all 16 levels, and slow_cold in slow mode, which had completed, stoppe
 on a clock-source edge (104 clocks after the first). The pacing changes only the first clock
 period, so the later stops follow the time points that the supply ramp leaves behind.
 
+7. Stops on clock-source edges. Every stop of the scratch ramp runs on 2026-12-21 with the cuts
+   of "CPU time of the sign-off" below, and the rehearsal's stop at 77.09 us, lay exactly on a
+   corner of the clock source, a whole number of clocks after the first edge (typical in fast
+   mode at 2.7273 and 5.8182 us, slow_cold in fast mode at 4.1818 us, slow_cold in slow mode at
+   39.2727 us, fast in slow mode at 9.4545 us). In the saved waveforms of the first, the circuit
+   was quiet, the last accepted point sat on the corner after steps of 3.6 ns at the print step,
+   and Newton then failed at every step after it down to 5e-21 s, with 1267 iterations in the
+   last time point and no node named. A source with corners 1.0 to 0.7 ns before every clock
+   edge (``vedge`` in the periphery) cuts the step that reaches an edge to 0.7 ns. Scratch copies
+   of three stopped decks with it ran past their stops (typical and slow_cold in fast mode to
+   8 us, slow_cold in slow mode to 45 us), and with it in the decks all eight ramp runs, all eight
+   start-up runs and both power runs completed (scratch single-bench runs of 2026-12-21 on the
+   decks of commit abb4124, schematic). slow_cold in slow mode, which stopped at 77.09 us in
+   every run since the supply ramp was paced, converted all 16 levels. Why a long step into a
+   source corner leaves Newton without a solution is not known; the corners only keep the steps
+   that reach the edges short.
+
 Common mode after a large step at slow_cold
 -------------------------------------------
 
@@ -554,19 +571,50 @@ and 30 % at the print step (a hundredth of a clock) in the quiet part of each ph
    from the fourth level on (and at once in slow mode), so the hand-made schedule did not match
    the sequencer, and these two runs say little more than that trtol 7 stops here as well.
 
+The attempts of 2026-12-21 on commit f7d93fa, in scratch copies of the ramp deck (schematic, one
+ngspice a run). The first three were timed over the first 3 us at fast in fast mode, side by
+side: the decks as they were took 7117 time points and 284 CPU-s.
+
+6. ``set xtrtol=7`` with ``chgtol=1.4e-15``, a seventh of the former charge tolerance. The
+   tolerance of a charge under chgtol is the product of the two, so the fF nodes keep the control
+   that they had, and only large charges (MIM and Miller capacitors, pads) get trtol 7. 4919
+   time points and 207 CPU-s (-27 %); it ran past the stop of ``xtrtol=7`` alone at 1.00 us,
+   where a whole chain of the clock generator (ph1d, ph2e, ph1b) had flipped within one 52 ps
+   step. With ``chgtol=1e-15`` and ``abstol=1e-12`` instead: 229 CPU-s. In full runs, though,
+   typical in fast mode stopped at 5.8182 us and fast in slow mode at 9.4545 us, both on
+   clock-source edges, and the batch was stopped.
+7. The same with a print step of a 50th or a 25th of a clock: 178 and 177 CPU-s over the 3 us
+   (-37 %). In full runs typical in fast mode stopped at 2.7273 us, slow_cold in fast mode at
+   4.1818 us and slow_cold in slow mode at 39.2727 us, all on clock-source edges.
+8. Attempt 7 (a 50th) with a source whose corners cut the step that reaches a clock edge to
+   0.7 ns (see "Converter runs that stop at clock edges"). Over the first 8 us at typical in fast
+   mode, run side by side: 11815 time points and 442 CPU-s, against 18015 and 650 CPU-s for the
+   decks as they were (-32 %); the corners alone, on the old decks, took 19281 points (+7 %).
+   In full runs all eight ramps converted the 16 levels, with a least step of 64 codes, a largest
+   error of 1 code and the output common mode within 9.11 mV of VCM, in 1852 to 2029 CPU-s a run
+   with eight runs on eight cores (about 2900 before); the typical codes in fast mode are the
+   same as before. All eight start-up runs settled in one conversion (237 to 298 CPU-s, about
+   380 before), and power came to 0.596946 and 0.142516 mW (354 and 389 CPU-s). This is in the
+   ramp, start-up and power decks now (scratch single-bench runs of 2026-12-21 on the decks of
+   commit abb4124).
+9. A print step of a 50th in the residue-gain transient, which has no XSPICE device and so runs
+   at trtol 7 already: 5202 time points against 5709 and 223 against 236 CPU-s (-5 %), with the
+   code-32 gain moved by 0.001 %. Not taken.
+
 In the residue-gain transient, whose figures are differences of a few hundred microvolts, a
 looser reltol moved the code-32 gain at typical: by 0.0037 % at 6e-4 and by 0.0126 % at 1e-3,
 against 2.000825 at 3e-4 (scratch runs of one transient each). The deck keeps 3e-4.
 
-The two cuts that would matter (trtol 7 and the looser charge tolerance) made full runs stop,
-typical in fast mode among them, whose row ramp_typ is met; the small ones (trtol 2 or 3, the
-longer print step at trtol 1) were run only on the three-conversion segment. None is in the
-decks. The sum needed is about half of today's, and trtol itself is the lever: of the full ramp
-runs at trtol 7, with or without XSPICE, ten stopped and none finished (the others were stopped
-unfinished), while at trtol 1 seven of eight ramps complete. What makes the wider steps fail is not known
-yet. The two stops with the XSPICE device taken out name VREFP, whose 50 ohm source and 1 pF pad
-form a node of 50 ps, much faster than any step the truncation control takes there, so the
-reference pins' model is the next thing to look at.
+With attempt 8 the ramp, start-up and power runs cost about a third less, and the ramp row is
+met at every corner. The sign-off is still over its budget: the ramp's eight runs alone take about
+250 CPU-minutes under load, the residue-gain bench about 140, and the other benches about 110.
+Every converter transient evaluates the same 744 MOS instances of the kit's PSP model at every
+Newton iteration (a profile of one run: 72 % of the time in the model's code and its maths
+library), and its time points crowd into the 3.5 ns after each clock edge, where the clock
+generator's gates, the comparators and the switches move one after another (ph1 alone follows
+ph1e through five delay cells of four stages each). What is left to cut is
+therefore in the circuit (fewer devices or fewer sequential transitions) or in the number of
+runs, not in the simulator's options.
 
 What was cut earlier: the settling reference is the same phase held to 250 ns in one transient
 instead of a second run with a ten times longer phase; the start-up deck runs two conversions after

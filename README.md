@@ -70,10 +70,11 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the clean-clone CI rehearsal
-of 2026-12-21 on commit 30fb4e2, whose circuits, benches and scripts are the ones here except the
-power deck, which has gone back to its unpaced supply ramp (see below). That run ended in SIGNOFF
-FAIL: the paced power run in slow mode stopped, and the rows still open failed as listed.
+All figures are from the schematic (no layout is extracted yet). The ramp, start-up and power
+figures are from scratch single-bench runs of 2026-12-21 on the decks committed here (their
+options and clock-edge source changed since the last CI run, see below); the others are from the
+clean-clone CI run of 2026-12-21 on commit 013043b, whose circuits and other decks are the ones
+here. That CI run ended with SIGNOFF OPEN, every failing row listed in `signoff/pending`.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
 where a row asks for them. Open rows are listed in `signoff/pending`.
@@ -81,7 +82,7 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | ramp_typ, least code step, typical | at least 1 code | 64 codes, largest error 1 code | typ, fast mode | met |
-| ramp, least code step, every corner | at least 1 code | 63 codes where completed; slow_cold in slow mode stops at 77.09 us | fast, slow mode | open |
+| ramp, least code step, every corner | at least 1 code | 64 codes on all eight runs, largest error 1 code | every corner and mode | met |
 | gain_untrimmed | at most 1 % | 0.0528 % | fast, fast mode | met |
 | gain_trimmed_typ | at most 0.06 % | 0.0107 % | typ, fast mode | met |
 | gain_trimmed | at most 0.15 % | 0.0681 % | slow, fast mode | met |
@@ -94,34 +95,34 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 | cmfb_phase_margin | at least 60 deg | 61.0 deg | slow_cold, fast mode | met |
 | startup | at most 1 conversion | 1 on all eight runs | every corner | met |
 | noise (estimate from .noise, 125 C) | at most 250 uV | 237 uV | fast, fast mode | met |
-| power_fast | at most 1.2 mW | 0.597 mW | typ | met |
-| power_slow | at most 0.4 mW | 0.142 mW (stretch 0.25 mW met) | typ | met |
+| power_fast | at most 1.2 mW | 0.5969 mW | typ | met |
+| power_slow | at most 0.4 mW | 0.1425 mW (stretch 0.25 mW met) | typ | met |
 | model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-The seven ramp runs that completed converted the 16 levels to 31, 95, 159, 224, 288, 352, 416,
-480, 544, 608, 672, 736, 800, 865, 929 and 993 at typical in fast mode, against 32 + 64 j, with
-the output common mode within 9.0 mV of VCM at the end of every first phase 1. The trim search
-picks code 33 at 27 C typical, and code 32 on two of the mismatch samples. The planted cascode
-fault was caught (hold margin 55.8 degrees at fast in fast mode).
+All eight ramp runs converted the 16 levels; at typical in fast mode to 31, 95, 159, 224, 288,
+352, 416, 480, 544, 608, 672, 736, 800, 865, 929 and 993, against 32 + 64 j, and at every corner
+and mode within 1 code of 32 + 64 j, with the output common mode within 9.11 mV of VCM at the end
+of every first phase 1. The trim search picks code 33 at 27 C typical, and code 32 on two of the
+mismatch samples. The planted cascode fault was caught (hold margin 55.8 degrees at fast in fast
+mode).
 
-Converter transients still stop now and then with "timestep too small, cause unrecorded". The
-stops in the supply ramps are gone: the clock generator's two-phase loop resolves near 0.5 V of
-supply, and the decks now keep the time step short there with a source whose corners fall every
-1/200 of the ramp. That made the start-up and residue-gain runs complete at every corner. One ramp
-run (slow_cold in slow mode) still stops at a clock edge, 77 us into the run. The power deck
-keeps the unpaced ramp, because paced, its slow-mode run stopped at a clock edge in the rehearsal;
-its two figures in the table come from single-bench runs of the deck as committed here
-(2026-12-21: 0.5969 and 0.1425 mW), the same as in the sign-off on commit 8fb8461. The design notes give the
-analysis and the attempts; a stopped run leaves its row open rather than met.
+Converter transients used to stop now and then with "timestep too small, cause unrecorded". The
+stops in the supply ramps went when the decks kept the time step short while the clock
+generator's two-phase loop resolves near 0.5 V of supply (a source whose corners fall every 1/200
+of the ramp; the power deck keeps its unpaced ramp, with which it has always completed). The later
+stops all lay exactly on a corner of the clock source, reached by a step as long as the print
+step; a source whose corners fall 1.0 to 0.7 ns before every clock edge now keeps that step under
+0.7 ns, and with it every ramp, start-up and power run completed, slow_cold in slow mode (which
+stopped at 77.09 us) among them. The design notes give the analysis and the attempts.
 
-The sign-off took 624 CPU-minutes (5484 s on 8 cores) in the rehearsal, against a budget of 300;
-scratch runs on the same machine added load during its first hour. The ramp takes about 48
-CPU-minutes a run under load and the residue-gain bench about 8, so the ramp alone is over the
-budget. A truncation tolerance of 7 instead of the 1 that XSPICE sets halved the ramp's time,
-and a looser charge tolerance would cut it too, but both made full ramps stop, the met typical run
-among them; a longer print step or a tolerance of 2 or 3 saved under 10 % on a three-conversion
-segment and was not run to the end. The design notes have each bench's share and these attempts.
+The sign-off took 642 CPU-minutes (5368 s on 8 cores) in the CI run of commit 013043b, against a
+budget of 300. The converter decks now run at a truncation tolerance of 7 with a seventh of the
+charge tolerance, so that the fF nodes keep their control, and at a print step of a fiftieth of
+a clock; a ramp run takes about 32 CPU-minutes under load instead of 48, and a start-up run about
+4.3 instead of 6.3. The sign-off is still over its budget: the ramp's eight runs take about 250
+CPU-minutes and the residue-gain bench about 140. The design notes have each bench's share and the
+attempts.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
@@ -138,7 +139,7 @@ step and the largest error from the ideal code 32 + 64 j:
 
     make ramp
 
-It takes about 45 CPU-minutes. The bench's run folder is
+It takes about 30 CPU-minutes. The bench's run folder is
 `build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`. The exit
 status is that of `signoff sim`, which judges every row that the ramp bench feeds. The row
 model_agreement has no figure until the real-number model exists, so `make ramp` reports it as not
