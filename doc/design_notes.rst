@@ -344,7 +344,8 @@ period, so the later stops follow the time points that the supply ramp leaves be
    of three stopped decks with it ran past their stops (typical and slow_cold in fast mode to
    8 us, slow_cold in slow mode to 45 us), and with it in the decks all eight ramp runs, all eight
    start-up runs and both power runs completed (scratch single-bench runs of 2026-12-21 on the
-   decks of commit abb4124, schematic). slow_cold in slow mode, which stopped at 77.09 us in
+   decks of commit abb4124, schematic, and again in the clean-clone CI run of commit b584b49,
+   with the same codes). slow_cold in slow mode, which stopped at 77.09 us in
    every run since the supply ramp was paced, converted all 16 levels. Why a long step into a
    source corner leaves Newton without a solution is not known; the corners only keep the steps
    that reach the edges short.
@@ -490,59 +491,71 @@ CPU time of the sign-off
 ------------------------
 
 The sign-off run of 2026-12-21 on commit 8fb8461 took 580 CPU-minutes (4776 s on 8 cores),
-the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s), and the clean-clone CI
-rehearsal of commit 30fb4e2 624 CPU-minutes (5484 s), against a budget of 300. During the first
-hour of that rehearsal two scratch ramp runs shared the machine. The shares below are the sums of
-each bench's run times in the rehearsal, read from its run folders (each run had one core, so
-under load a share is somewhat above its CPU).
+the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s), the clean-clone CI rehearsal
+of commit 30fb4e2 624 CPU-minutes (5484 s), the clean-clone CI run of commit 013043b 642
+CPU-minutes (5368 s), and the clean-clone CI run of commit b584b49, with the converter decks'
+cuts of attempt 8 below, 503 CPU-minutes (4000 s, CI 4001 s), against a budget of 300. The
+shares below are the sums of each bench's run times, read from the run folders (each run had
+one core, so under load a share is somewhat above its CPU); the ramp's own ngspice CPU in the
+b584b49 run was 273 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes
-     - Per run
+     - Minutes, 013043b
+     - Minutes, b584b49
+     - Per run, b584b49
    * - ramp
      - 8
-     - 384
-     - 48 (one run stopped at 77 us of 138)
+     - 372 (one run stopped at 77 us of 138)
+     - 276
+     - 34.5
    * - trim
      - 20
-     - 154
-     - 7.7
+     - 138
+     - 134
+     - 6.7
    * - startup
      - 8
-     - 55
-     - 6.9 (paced 1 us ramp)
+     - 51
+     - 33
+     - 4.1 (paced 1 us ramp)
    * - settling
      - 8
-     - 35
-     - 4.4
-   * - stability
-     - 8
-     - 17
-     - 2.1
+     - 28
+     - 29
+     - 3.6
    * - power
      - 2
+     - 21
+     - 8
+     - 4.0
+   * - stability
+     - 8
+     - 15
      - 14
-     - 6.9 (one run stopped at 12 us)
+     - 1.8
    * - cascode fault (stability)
      - 8
-     - 11.5
-     - 1.4
+     - 17.5 (193 s on 8 cores)
+     - 10 (111 s on 8 cores)
+     - 1.3
    * - noise
      - 8
      - 4
+     - 4
      - 0.5
 
-The paced supply ramp made the start-up runs dearer (6.9 minutes a run against 3.9), because its
-1 us ramp at 5 ns a corner takes more time points than the two conversions after it.
+The paced supply ramp made the start-up runs dearer (6.9 minutes a run in the rehearsal against
+3.9 before), because its 1 us ramp at 5 ns a corner takes more time points than the two
+conversions after it.
 
 The converter benches went back to the default charge tolerance (see above), which doubled their
-time points: a ramp run that completes costs about 48 CPU-minutes under CI's load, against about
-25 with ``chgtol=1e-13``, so the ramp alone is over the budget. This run would not finish inside
-120 minutes on a 2-core machine.
+time points: a ramp run that completed cost about 48 CPU-minutes under CI's load, against about
+25 with ``chgtol=1e-13``. Attempt 8 below took it to about 34.5. The ramp alone is still close to
+the whole budget, and the b584b49 run would not finish inside 120 minutes on a 2-core machine.
 
 Attempts to cut the ramp's time points, in scratch copies of the ramp deck on commit f5ce6b2
 (2026-12-21, schematic, one ngspice a run). The reference is three conversions (35 clocks) at

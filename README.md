@@ -70,11 +70,9 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet). The ramp, start-up and power
-figures are from scratch single-bench runs of 2026-12-21 on the decks committed here (their
-options and clock-edge source changed since the last CI run, see below); the others are from the
-clean-clone CI run of 2026-12-21 on commit 013043b, whose circuits and other decks are the ones
-here. That CI run ended with SIGNOFF OPEN, every failing row listed in `signoff/pending`.
+All figures are from the schematic (no layout is extracted yet), in the clean-clone CI run of
+2026-12-21 on commit b584b49, whose circuits, benches and scripts are the ones here. That run
+ended with SIGNOFF OPEN and exit status 0: every failing row is listed in `signoff/pending`.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
 where a row asks for them. Open rows are listed in `signoff/pending`.
@@ -116,13 +114,13 @@ step; a source whose corners fall 1.0 to 0.7 ns before every clock edge now keep
 0.7 ns, and with it every ramp, start-up and power run completed, slow_cold in slow mode (which
 stopped at 77.09 us) among them. The design notes give the analysis and the attempts.
 
-The sign-off took 642 CPU-minutes (5368 s on 8 cores) in the CI run of commit 013043b, against a
-budget of 300. The converter decks now run at a truncation tolerance of 7 with a seventh of the
-charge tolerance, so that the fF nodes keep their control, and at a print step of a fiftieth of
-a clock; a ramp run takes about 32 CPU-minutes under load instead of 48, and a start-up run about
-4.3 instead of 6.3. The sign-off is still over its budget: the ramp's eight runs take about 250
-CPU-minutes and the residue-gain bench about 140. The design notes have each bench's share and the
-attempts.
+The sign-off took 503 CPU-minutes (4000 s on 8 cores) in that CI run, against a budget of 300
+(642 in the CI run of commit 013043b). The converter decks now run at a truncation tolerance of
+7 with a seventh of the charge tolerance, so that the fF nodes keep their control, and at a print
+step of a fiftieth of a clock; a ramp run took about 34.5 CPU-minutes under load instead of 46.5,
+and a start-up run 4.1 instead of 6.3. The sign-off is still over its budget: the ramp's eight
+runs took 276 CPU-minutes and the residue-gain bench 134. The design notes have each bench's share
+and the attempts.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
