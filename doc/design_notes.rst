@@ -494,7 +494,10 @@ The sign-off run of 2026-12-21 on commit 8fb8461 took 580 CPU-minutes (4776 s on
 the clean-clone CI run of commit da5eabb 494 CPU-minutes (4206 s), the clean-clone CI rehearsal
 of commit 30fb4e2 624 CPU-minutes (5484 s), the clean-clone CI run of commit 013043b 642
 CPU-minutes (5368 s), and the clean-clone CI run of commit b584b49, with the converter decks'
-cuts of attempt 8 below, 503 CPU-minutes (4000 s, CI 4001 s), against a budget of 300. The
+cuts of attempt 8 below, 503 CPU-minutes (4000 s, CI 4001 s), against a budget of 300. A second
+clean-clone CI run, on commit 11d0815 with the same decks, took 413 CPU-minutes (3334 s) with
+identical figures and codes; the ramp's ngspice CPU was 214 minutes there against 273, so the
+printed CPU of the same runs moved by about a fifth between two runs on this machine. The
 shares below are the sums of each bench's run times, read from the run folders (each run had
 one core, so under load a share is somewhat above its CPU); the ramp's own ngspice CPU in the
 b584b49 run was 273 minutes.

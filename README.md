@@ -114,8 +114,9 @@ step; a source whose corners fall 1.0 to 0.7 ns before every clock edge now keep
 0.7 ns, and with it every ramp, start-up and power run completed, slow_cold in slow mode (which
 stopped at 77.09 us) among them. The design notes give the analysis and the attempts.
 
-The sign-off took 503 CPU-minutes (4000 s on 8 cores) in that CI run, against a budget of 300
-(642 in the CI run of commit 013043b). The converter decks now run at a truncation tolerance of
+The sign-off took 503 CPU-minutes (4000 s on 8 cores) in that CI run, and 413 (3334 s) in a
+second clean-clone CI run on commit 11d0815, whose decks are the same and whose figures and codes
+came out identical; the budget is 300 (642 in the CI run of commit 013043b). The converter decks now run at a truncation tolerance of
 7 with a seventh of the charge tolerance, so that the fF nodes keep their control, and at a print
 step of a fiftieth of a clock; a ramp run took about 34.5 CPU-minutes under load instead of 46.5,
 and a start-up run 4.1 instead of 6.3. The sign-off is still over its budget: the ramp's eight
