@@ -133,18 +133,22 @@ The project needs `signoff`, the sign-off command of this workplace, together wi
 Icarus Verilog 13, tclsh with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last
 line reads `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
+Clone the project into a folder whose whole path is lower case (for example `/work/brecyl`).
+ngspice folds the deck to lower case, the path of the logic image for d_cosim with it, so under a
+path with capitals the converter benches run without their logic and fail.
+
 Convert the 16-step ramp at the typical corner in fast mode and print its codes, the least code
 step and the largest error from the ideal code 32 + 64 j:
 
     make ramp
 
-It takes about 30 CPU-minutes. The bench's run folder is
-`build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`. The exit
-status is that of `signoff sim`, which judges every row that the ramp bench feeds. The row
-model_agreement has no figure until the real-number model exists, so `make ramp` reports it as not
-measured and exits non-zero even when the codes are right; read the printed codes and the rows ramp_typ and ramp instead.
-The bench itself fails, and prints no figure, when a code is missing or when the output common
-mode at the end of any conversion's first phase 1 is more than 10 mV off VCM.
+It takes about RAMP_CPU CPU-minutes. The bench's run folder is
+`build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`.
+`signoff sim` judges every row that the ramp bench feeds, and model_agreement has no figure
+until the real-number model exists. `make ramp` therefore takes its exit status from signoff's
+verdict on the rows ramp_typ and ramp alone, and prints the other row as not measured. The bench
+itself fails, and prints no figure, when a code is missing or when the output common mode at the
+end of any conversion's first phase 1 is more than 10 mV off VCM.
 
 Run the tests (the Tcl measurements and the logic self-check):
 
@@ -160,8 +164,8 @@ The table goes to `build/crossings/table.txt`; the recorded one is in `doc/cross
 (about 30 CPU-minutes a corner).
 
 `bash .ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on
-every configuration in `signoff/`, and prints the CPU time of each sign-off run. The whole
-sign-off must stay under 300 CPU-minutes as printed on an 8-core machine.
+every configuration in `signoff/`, and prints the wall and CPU time of each sign-off run. A whole
+.ci/run must stay under 80 minutes of wall time on an 8-core machine.
 
 ## Layout of the repository
 
