@@ -228,12 +228,21 @@ foreach phase 1 0 2
       let cnb_{$half} = 20e-15 + @n.xhalf{$half}.xmnb.nsg13_lv_nmos[cjd] + @n.xhalf{$half}.xmnb.nsg13_lv_nmos[cgdol]
     end
     let gates = @n.xota.xin_p.nsg13_lv_pmos[cgg]
+    let switches = @n.xhalfp.xmtp.nsg13_lv_nmos[cjd] + @n.xhalfp.xmtp.nsg13_lv_nmos[cgdol] + @n.xhalfp.xmt2tp.nsg13_lv_nmos[cjs] + @n.xhalfp.xmt2tp.nsg13_lv_nmos[cgsol]
+    let element = 0
+    while element < code
+      set element = "$&element"
+      let switches = switches + @n.xhalfp.xmsel{$element}.nsg13_lv_nmos[cjd] + @n.xhalfp.xmsel{$element}.nsg13_lv_nmos[cjs] + @n.xhalfp.xmsel{$element}.nsg13_lv_nmos[cgg]
+      let switches = switches + @n.xhalfp.xmoff{$element}.nsg13_lv_pmos[cjd]
+      let element = element + 1
+    end
     let c1_ff = c1_p*1e15
     let bridge_ff = cb_p*1e15
     let selected_ff = csel_p*1e15
     let unselected_ff = coff_p*1e15
     let gates_ff = gates*1e15
-    echo "island a side: C1 $&c1_ff fF, bridge $&bridge_ff fF, trim $&selected_ff fF selected and $&unselected_ff fF not, input-pair gate $&gates_ff fF"
+    let switches_ff = switches*1e15
+    echo "island a side: C1 $&c1_ff fF, bridge $&bridge_ff fF, trim $&selected_ff fF selected and $&unselected_ff fF not, input-pair gate $&gates_ff fF, switches $&switches_ff fF"
 
     * tracking and amplify take these coefficients
     alterparam c2p = $&c2_p
@@ -294,13 +303,21 @@ foreach phase 1 0 2
     set amplify = "$&amplified"
   end
 
-  * input pair's share of the phase's noise power
+  * input pair's share of the phase's noise power, in percent
   let pair = 0
   foreach device xin_p xin_n
     let pair = pair + onoise_total_n.xota.{$device}.nsg13_lv_pmos_idid^2 + onoise_total_n.xota.{$device}.nsg13_lv_pmos_ididedge^2 + onoise_total_n.xota.{$device}.nsg13_lv_pmos_flicker^2
   end
-  let pair_share = pair/onoise_total^2
-  echo "phase $phase: input pair $&pair_share of the noise power"
+  let pair_pct = 100*pair/onoise_total^2
+  if $phase = 0
+    echo "sampled_pair_pct = $&pair_pct"
+  end
+  if $phase = 1
+    echo "hold_pair_pct = $&pair_pct"
+  end
+  if $phase = 2
+    echo "amplify_pair_pct = $&pair_pct"
+  end
 end
 
 * Hold and amplify of the first cycle reach the input halved, those of pass k divided by 2^k,

@@ -114,87 +114,26 @@ vz1 cm1g cm1 dc 0 ac 0
 iz1 0 cm1g dc 0 ac 0
 .ends loop_case
 
-* amplify, dk = +1: C2 bottom plates on VREFP (p) and VREFN (n) through xmup and xmdn
-xap vdd vrefp vrefn vcm slow slowb loop_case trke_on=0 trksw_on=0 conv_on=1 t2r_on=0 t2tp_on=1 b2o_on=0 dp_on=1 dm_on=0 dz_on=0 ph1_on=0 ph2_on=1 clk_on=1
-
-* amplify, dk = 0: C2 bottom plates on VCM through the bootstrapped xswz
-xa0 vdd vrefp vrefn vcm slow slowb loop_case trke_on=0 trksw_on=0 conv_on=1 t2r_on=0 t2tp_on=1 b2o_on=0 dp_on=0 dm_on=0 dz_on=1 ph1_on=0 ph2_on=1 clk_on=1
-
+* Configurations, numbered 0 ap, 1 a0, 2 h, 3 w, 4 t:
+* ap  amplify, dk = +1: C2 bottom plates on VREFP (p) and VREFN (n) through xmup and xmdn
+* a0  amplify, dk = 0: C2 bottom plates on VCM through the bootstrapped xswz
+* h   hold: C2 sampling the outputs onto VREFN
+* w   decision window: C2 top plates open, bottom plates still on the outputs
+* t   tracking: top plates on VREFN, outputs and first-stage outputs shorted
 * Amplify with dk = -1 is the mirror image of dk = +1 in a matched core, and gave the same margins
 * to 0.001 degree, so it is not simulated.
+* Each configuration is solved on its own. Five cores in one operating point failed at slow_cold
+* and fell back to a transient operating point that left the outputs 0.49 V off.
+.param case = 0
+xcase vdd vrefp vrefn vcm slow slowb loop_case
++ trke_on={case == 4 ? 1 : 0} trksw_on={case == 4 ? 1 : 0} conv_on={case < 4 ? 1 : 0}
++ t2r_on={(case == 2 || case == 4) ? 1 : 0} t2tp_on={case < 2 ? 1 : 0} b2o_on={case >= 2 ? 1 : 0}
++ dp_on={case == 0 ? 1 : 0} dm_on=0 dz_on={case == 1 ? 1 : 0}
++ ph1_on={case >= 2 ? 1 : 0} ph2_on={case < 2 ? 1 : 0} clk_on={(case < 2 || case == 3) ? 1 : 0}
 
-* hold: C2 sampling the outputs onto VREFN
-xh vdd vrefp vrefn vcm slow slowb loop_case trke_on=0 trksw_on=0 conv_on=1 t2r_on=1 t2tp_on=0 b2o_on=1 dp_on=0 dm_on=0 dz_on=0 ph1_on=1 ph2_on=0 clk_on=0
-
-* decision window: C2 top plates open, bottom plates still on the outputs
-xw vdd vrefp vrefn vcm slow slowb loop_case trke_on=0 trksw_on=0 conv_on=1 t2r_on=0 t2tp_on=0 b2o_on=1 dp_on=0 dm_on=0 dz_on=0 ph1_on=1 ph2_on=0 clk_on=1
-
-* tracking: top plates on VREFN, outputs and first-stage outputs shorted
-xt vdd vrefp vrefn vcm slow slowb loop_case trke_on=1 trksw_on=1 conv_on=0 t2r_on=1 t2tp_on=0 b2o_on=1 dp_on=0 dm_on=0 dz_on=0 ph1_on=1 ph2_on=0 clk_on=0
 .control
 set num_threads=1
 set cases = ( ap a0 h w t )
-set differential = ( ap a0 h w )
-
-* operating point of every configuration, every check preset to fail so a missing vector fails it too
-op
-let bad = 0
-foreach case $cases
-  let ocm_mv = 1e3
-  let tp_mv = 1e3
-  let o1cm_mv = 1e3
-  let o1d_mv = 1e3
-  let ocm_mv = ((v(x{$case}.outp) + v(x{$case}.outn))/2 - 0.55)*1e3
-  let tp_mv = ((v(x{$case}.tpp) + v(x{$case}.tpn))/2 - v(vrefn))*1e3
-  let o1cm_mv = ((v(x{$case}.xcore.xota.o1p) + v(x{$case}.xcore.xota.o1n))/2 - v(x{$case}.vcm1))*1e3
-  let o1d_mv = (v(x{$case}.xcore.xota.o1p) - v(x{$case}.xcore.xota.o1n))*1e3
-  echo "op $case: ocm $&ocm_mv mV, top plates $&tp_mv mV, o1 cm $&o1cm_mv mV, o1 diff $&o1d_mv mV"
-  let bad = bad + (abs(ocm_mv) gt 10) + (abs(tp_mv) gt 10) + (abs(o1cm_mv) gt 30) + (abs(o1d_mv) gt 30)
-end
-if bad > 0
-  echo "error: operating point off (output common mode 10 mV, top plates 10 mV, o1 30 mV)"
-  quit 1
-end
-
-* Each loop takes two sweeps, one for each injection, with that loop broken in every
-* configuration at once. The configurations are separate circuits, so they do not interact. The
-* differential and output CMFB loops share their sweeps, because a differential injection leaves
-* the common mode alone in a matched core and a common-mode one the difference (the dk = +1 case
-* is not symmetric, and its margins moved by 0.1 degree when the sweeps were merged).
-foreach kind v i
-  foreach case $differential
-    alter @{$kind}.x{$case}.{$kind}zp[acmag] = 1
-    alter @{$kind}.x{$case}.{$kind}zn[acmag] = -1
-  end
-  foreach case $cases
-    alter @{$kind}.x{$case}.{$kind}zc[acmag] = 1
-  end
-  ac dec 20 100k 3g
-  set loop0_{$kind} = $curplot
-  set loop1_{$kind} = $curplot
-  foreach case $differential
-    alter @{$kind}.x{$case}.{$kind}zp[acmag] = 0
-    alter @{$kind}.x{$case}.{$kind}zn[acmag] = 0
-  end
-  foreach case $cases
-    alter @{$kind}.x{$case}.{$kind}zc[acmag] = 0
-  end
-end
-foreach kind v i
-  foreach case $cases
-    alter @{$kind}.x{$case}.{$kind}z1[acmag] = 1
-  end
-  ac dec 20 100k 3g
-  set loop2_{$kind} = $curplot
-  foreach case $cases
-    alter @{$kind}.x{$case}.{$kind}z1[acmag] = 0
-  end
-end
-
-* T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i/(1 - i) with i through vz
-* Loops: 0 differential, 1 output CMFB, 2 first-stage common mode. Configurations are numbered
-* in the order ap a0 h w t, and tracking has no differential loop.
-set loop_names = ( differential cmfb first_stage_cm )
 setplot const
 let worst = vector(3)
 let worst_case = vector(3)
@@ -208,23 +147,70 @@ set worst_name_0 = none
 set worst_name_1 = none
 set worst_name_2 = none
 let index = 0
+let bad = 0
+
 foreach case $cases
+  setplot const
+  set number = "$&index"
+  alterparam case = $number
+  reset
+
+  * operating point, every check preset to fail so a missing vector fails it too
+  op
+  let ocm_mv = 1e3
+  let tp_mv = 1e3
+  let o1cm_mv = 1e3
+  let o1d_mv = 1e3
+  let ocm_mv = ((v(xcase.outp) + v(xcase.outn))/2 - 0.55)*1e3
+  let tp_mv = ((v(xcase.tpp) + v(xcase.tpn))/2 - v(vrefn))*1e3
+  let o1cm_mv = ((v(xcase.xcore.xota.o1p) + v(xcase.xcore.xota.o1n))/2 - v(xcase.vcm1))*1e3
+  let o1d_mv = (v(xcase.xcore.xota.o1p) - v(xcase.xcore.xota.o1n))*1e3
+  echo "op $case: ocm $&ocm_mv mV, top plates $&tp_mv mV, o1 cm $&o1cm_mv mV, o1 diff $&o1d_mv mV"
+  if (abs(ocm_mv) gt 10) | (abs(tp_mv) gt 10) | (abs(o1cm_mv) gt 30) | (abs(o1d_mv) gt 30)
+    echo "error: operating point off in $case (output common mode 10 mV, top plates 10 mV, o1 30 mV)"
+    quit 1
+  end
+
+  * Each loop takes two sweeps, one for each injection. The differential and output CMFB loops
+  * share their sweeps, because in a matched core a differential injection leaves the common mode
+  * alone and a common-mode one the difference (the dk = +1 case is not symmetric, and its margins
+  * moved by 0.1 degree when the sweeps were merged). Tracking has no differential loop.
+  foreach kind v i
+    if index < 4
+      alter @{$kind}.xcase.{$kind}zp[acmag] = 1
+      alter @{$kind}.xcase.{$kind}zn[acmag] = -1
+    end
+    alter @{$kind}.xcase.{$kind}zc[acmag] = 1
+    ac dec 20 100k 3g
+    set loop0_{$kind} = $curplot
+    set loop1_{$kind} = $curplot
+    alter @{$kind}.xcase.{$kind}zp[acmag] = 0
+    alter @{$kind}.xcase.{$kind}zn[acmag] = 0
+    alter @{$kind}.xcase.{$kind}zc[acmag] = 0
+    alter @{$kind}.xcase.{$kind}z1[acmag] = 1
+    ac dec 20 100k 3g
+    set loop2_{$kind} = $curplot
+    alter @{$kind}.xcase.{$kind}z1[acmag] = 0
+  end
+
+  * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i/(1 - i) with i through vz
+  * Loops: 0 differential, 1 output CMFB, 2 first-stage common mode.
   foreach loop 0 1 2
     if $loop > 0 | index < 4
-    setplot $loop0_i
     if $loop = 0
-      let tv = -1*({$loop0_v}.v(x{$case}.tpp) - {$loop0_v}.v(x{$case}.tpn))/({$loop0_v}.v(x{$case}.gtpp) - {$loop0_v}.v(x{$case}.gtpn))
-      let iz = (i(v.x{$case}.vzp) - i(v.x{$case}.vzn))/2
+      setplot $loop0_i
+      let tv = -1*({$loop0_v}.v(xcase.tpp) - {$loop0_v}.v(xcase.tpn))/({$loop0_v}.v(xcase.gtpp) - {$loop0_v}.v(xcase.gtpn))
+      let iz = (i(v.xcase.vzp) - i(v.xcase.vzn))/2
     end
     if $loop = 1
       setplot $loop1_i
-      let tv = -1*{$loop1_v}.v(x{$case}.cmc)/{$loop1_v}.v(x{$case}.cmcg)
-      let iz = i(v.x{$case}.vzc)
+      let tv = -1*{$loop1_v}.v(xcase.cmc)/{$loop1_v}.v(xcase.cmcg)
+      let iz = i(v.xcase.vzc)
     end
     if $loop = 2
       setplot $loop2_i
-      let tv = -1*{$loop2_v}.v(x{$case}.cm1)/{$loop2_v}.v(x{$case}.cm1g)
-      let iz = i(v.x{$case}.vz1)
+      let tv = -1*{$loop2_v}.v(xcase.cm1)/{$loop2_v}.v(xcase.cm1g)
+      let iz = i(v.xcase.vz1)
     end
     let ti = iz/(1 - iz)
     let t = (tv*ti - 1)/(tv + ti + 2)
@@ -236,7 +222,10 @@ foreach case $cases
     meas ac fc when mag=0 fall=1
     meas ac ph find phase when mag=0 fall=1
     meas ac low find mag at=100k
+
+    * the unwrapped phase can start a turn away, so the margin is taken modulo 360
     let pm = 180 + ph
+    let pm = pm - 360*floor((pm + 180)/360)
     let fc_mhz = fc/1e6
     echo "loop $loop in $case: $&low dB at 100 kHz, crossover $&fc_mhz MHz, margin $&pm deg"
     set margin = "$&pm"
