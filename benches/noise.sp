@@ -186,7 +186,7 @@ foreach phase 1 0 2
   alterparam phase = $phase
   reset
 
-  * operating point check
+  * operating point check, the first-stage outputs against the bias's vcm1 as in the stability deck
   op
   let offsets = vector(5)
   let offsets[0] = abs((v(outp) + v(outn))/2 - v(vcm))
@@ -194,9 +194,12 @@ foreach phase 1 0 2
   let offsets[2] = abs(v(tpn) - v(vrefn))
   let offsets[3] = abs(v(xhalfp.nb) - v(vrefn))
   let offsets[4] = abs(v(xhalfn.nb) - v(vrefn))
-  echo "phase $phase: output common mode, top plates and bridge nodes off by $&offsets V"
-  if vecmax(offsets) > 0.01
-    echo "noise: operating point off in phase $phase"
+  let first = vector(2)
+  let first[0] = abs((v(xota.o1p) + v(xota.o1n))/2 - v(vcm1))
+  let first[1] = abs(v(xota.o1p) - v(xota.o1n))
+  echo "phase $phase: output common mode, top plates and bridge nodes off by $&offsets V, first stage off by $&first V"
+  if vecmax(offsets) > 0.01 | vecmax(first) > 0.03
+    echo "noise: operating point off in phase $phase (outputs, top plates and bridge nodes 10 mV, first stage 30 mV)"
     quit 1
   end
 
