@@ -147,7 +147,6 @@ set worst_name_0 = none
 set worst_name_1 = none
 set worst_name_2 = none
 let index = 0
-let bad = 0
 
 foreach case $cases
   setplot const
@@ -243,6 +242,10 @@ end
 
 * worst of each loop and the configuration it came from (index in ap a0 h w t)
 setplot const
+if worst_case[0] < 0 | worst_case[1] < 0 | worst_case[2] < 0
+  echo "error: a loop was not measured in any configuration"
+  quit 1
+end
 echo "worst margins: differential in $worst_name_0, output CMFB in $worst_name_1, first-stage CM in $worst_name_2"
 let ota_pm_deg = worst[0]
 let cmc_pm_deg = worst[1]
