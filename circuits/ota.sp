@@ -79,7 +79,9 @@ xrsp_n o1n slow  rzn vdd sg13_lv_pmos w=40u l=0.5u  $ matches xrsp_p
 * first-stage common-mode loop, 20 uA sense tail
 * The sense pair compares o1p and o1n with vcm1 and the diode on cm1 sets the sinks. The sinks
 * take the correction rather than the top sources, because their larger current gives the loop
-* three times the gain and keeps the offset of o1 small.
+* three times the gain and keeps the offset of o1 small. With the 200 uA output stage the loop
+* lost its margin at the slow corner in hold, so its two inner poles are pushed up: the PMOS
+* mirror is 0.3 um long, and the cm1 diode takes 60 uA against 150 uA in the sinks.
 xcs_tail_on  cs vbn   vss vss sg13_lv_nmos w=2.5u l=2u  $ 4 fingers, a quarter always on
 xcs_tail_sw1 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u  $ off when slow
 xcs_tail_sw2 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
@@ -87,22 +89,22 @@ xcs_tail_sw3 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
 xcs_p   ms o1p  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ long for a low threshold, headroom under o1
 xcs_n   ms o1n  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ matches xcs_p
 xcs_r   mr vcm1 cs vss sg13_lv_nmos w=80u l=4u ng=8  $ the two sense devices together
-xms_on   ms ms   vdd vdd sg13_lv_pmos w=2.5u l=1u  $ 10 uA diode, short for a high pole
-xms_sw1  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xms_sw2  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xms_sw3  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xmr_on   mr mr   vdd vdd sg13_lv_pmos w=2.5u l=1u  $ dummy load, so both sides see the same Vds
-xmr_sw1  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xmr_sw2  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xmr_sw3  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=1u
-xmo_on   cm1 ms   vdd vdd sg13_lv_pmos w=10u l=1u ng=4  $ four times xms_on
-xmo_sw1  cm1 mssw vdd vdd sg13_lv_pmos w=10u l=1u ng=4
-xmo_sw2  cm1 mssw vdd vdd sg13_lv_pmos w=10u l=1u ng=4
-xmo_sw3  cm1 mssw vdd vdd sg13_lv_pmos w=10u l=1u ng=4
-xcm1_on  cm1 cm1   vss vss sg13_lv_nmos w=5u l=2u ng=2  $ two sink fingers as a diode
-xcm1_sw1 cm1 cm1sw vss vss sg13_lv_nmos w=5u l=2u ng=2
-xcm1_sw2 cm1 cm1sw vss vss sg13_lv_nmos w=5u l=2u ng=2
-xcm1_sw3 cm1 cm1sw vss vss sg13_lv_nmos w=5u l=2u ng=2
+xms_on   ms ms   vdd vdd sg13_lv_pmos w=2.5u l=0.3u  $ 10 uA diode, short for a high pole
+xms_sw1  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xms_sw2  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xms_sw3  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmr_on   mr mr   vdd vdd sg13_lv_pmos w=2.5u l=0.3u  $ dummy load, so both sides see the same Vds
+xmr_sw1  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmr_sw2  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmr_sw3  mr mrsw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmo_on   cm1 ms   vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6  $ six times xms_on
+xmo_sw1  cm1 mssw vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
+xmo_sw2  cm1 mssw vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
+xmo_sw3  cm1 mssw vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
+xcm1_on  cm1 cm1   vss vss sg13_lv_nmos w=7.5u l=2u ng=3  $ three sink fingers as a diode
+xcm1_sw1 cm1 cm1sw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
+xcm1_sw2 cm1 cm1sw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
+xcm1_sw3 cm1 cm1sw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
 
 * CMFB reference current, a fifth of one driver into the load-finger diode in the bias
 * Taking it from o1p and o1n rather than from a bias replica keeps any offset of o1 out of the
