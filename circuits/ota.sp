@@ -86,9 +86,9 @@ xcs_tail_on  cs vbn   vss vss sg13_lv_nmos w=2.5u l=2u  $ 4 fingers, a quarter a
 xcs_tail_sw1 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u  $ off when slow
 xcs_tail_sw2 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
 xcs_tail_sw3 cs vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xcs_p   ms o1p  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ long for a low threshold, headroom under o1
-xcs_n   ms o1n  cs vss sg13_lv_nmos w=40u l=4u ng=4  $ matches xcs_p
-xcs_r   mr vcm1 cs vss sg13_lv_nmos w=80u l=4u ng=8  $ the two sense devices together
+xcs_p   ms o1p  cs vss sg13_lv_nmos w=20u l=2u ng=2  $ small gate on o1, whose capacitance sets the output-stage noise
+xcs_n   ms o1n  cs vss sg13_lv_nmos w=20u l=2u ng=2  $ matches xcs_p
+xcs_r   mr vcm1 cs vss sg13_lv_nmos w=40u l=2u ng=4  $ the two sense devices together
 xms_on   ms ms   vdd vdd sg13_lv_pmos w=2.5u l=0.3u  $ 10 uA diode, short for a high pole
 xms_sw1  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xms_sw2  ms mssw vdd vdd sg13_lv_pmos w=2.5u l=0.3u
