@@ -50,14 +50,20 @@ xbot_n_sw4  fn cm1gsw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
 * output drivers, 200 uA a side
 xdrv_p  outp o1p vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20  $ 1.25 uA/um, the density of the vcm1 replica in the bias
 xdrv_n  outn o1n vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20  $ matches xdrv_p
-xload_p_on   outp cmc   vss vss sg13_lv_nmos w=25u l=2u ng=10  $ whole load on the CMFB, for loop gain against the sense caps
-xload_p_sw1  outp cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10  $ off when slow
-xload_p_sw2  outp cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10
-xload_p_sw3  outp cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10
-xload_n_on   outn cmc   vss vss sg13_lv_nmos w=25u l=2u ng=10
-xload_n_sw1  outn cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10
-xload_n_sw2  outn cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10
-xload_n_sw3  outn cmcsw vss vss sg13_lv_nmos w=25u l=2u ng=10
+xload_p_on   outp cmc vss  vss sg13_lv_nmos w=25u l=2u ng=10  $ whole load on the CMFB, for loop gain against the sense caps
+xload_p_sw1  outp cmc lsp  vss sg13_lv_nmos w=25u l=2u ng=10  $ off when slow
+xload_p_sw2  outp cmc lsp  vss sg13_lv_nmos w=25u l=2u ng=10
+xload_p_sw3  outp cmc lsp  vss sg13_lv_nmos w=25u l=2u ng=10
+xload_n_on   outn cmc vss  vss sg13_lv_nmos w=25u l=2u ng=10
+xload_n_sw1  outn cmc lsn  vss sg13_lv_nmos w=25u l=2u ng=10
+xload_n_sw2  outn cmc lsn  vss sg13_lv_nmos w=25u l=2u ng=10
+xload_n_sw3  outn cmc lsn  vss sg13_lv_nmos w=25u l=2u ng=10
+
+* slow-mode switches of the loads, in their sources
+* A switch between cmc and the gates sat inside the CMFB loop and leaked 40 nA from cmc at
+* the fast corner and 125 C in slow mode, which the switched-capacitor loop cannot hold.
+xls_p  lsp slowb vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ about 5 mV at 150 uA
+xls_n  lsn slowb vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ matches xls_p
 
 * Miller compensation with nulling resistor
 * The resistor follows 1/gm2: 1.35 kohm in fast mode, and the 4 kohm segment next to o1 is
@@ -125,8 +131,6 @@ xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u    $ static, any Ron 
 xsw_bp_off   vbpsw slowb vdd vdd sg13_lv_pmos w=1u l=0.13u    $ minimum, static pull-up
 xsw_bn_pass  vbnsw slowb vbn vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron will do
 xsw_bn_off   vbnsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
-xsw_cm_pass  cmcsw slowb cmc vss sg13_lv_nmos w=10u l=0.13u ng=2  $ in the CMFB loop, 3 pF of load gates behind it
-xsw_cm_off   cmcsw slow  vss vss sg13_lv_nmos w=1u l=0.13u    $ minimum, static pull-down
 xsw_c1_pass  cm1gsw slowb cm1g vss sg13_lv_nmos w=4u l=0.13u  $ in the first-stage CM loop
 xsw_c1_off   cm1gsw slow  vss vss sg13_lv_nmos w=1u l=0.13u   $ minimum, static pull-down
 xsw_d1_pass  cm1sw slowb cm1 vss sg13_lv_nmos w=1u l=0.13u    $ static, any Ron will do
