@@ -14,7 +14,7 @@ xtail_sw4  tail vbpsw vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 xtail_sw5  tail vbpsw vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 
 * input pair
-xin_p  fp inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 1.25 uA/um; 40 um lost the hold margin at fast with the smaller trim network
+xin_p  fp inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 1.7 uA/um; 40 um lost the hold margin at fast with the smaller trim network
 xin_n  fn inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ matches xin_p
 
 * top sources, 20 uA a side
