@@ -31,6 +31,7 @@ rinn inn_src inn 500
 
 .control
 set num_threads=1
+echo "note: signoff writes each listed cell with the cells it uses; comparator (listed, and inside subadc), sg13g2_inv_1 and sg13g2_nor2_1 (in comparator, subadc and clockgen) come more than once, as identical copies, so their redefinition warnings above are harmless"
 save i(vdd)
 tran $&tstep $&tstop uic
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop

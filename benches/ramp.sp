@@ -70,12 +70,15 @@ cpadinn inn 0 1p
 * End of cycle 1's phase 1, where the first decision reads the held sample
 .csparam tfirst_decision = {tsample(0) + tclk/2}
 .csparam tconversion = {11*tclk}
+.csparam tclock = {tclk}
+.csparam half = {vdd/2}
 
 .control
 set num_threads=1
+echo "note: signoff writes each listed cell with the cells it uses; comparator (listed, and inside subadc), sg13g2_inv_1 and sg13g2_nor2_1 (in comparator, subadc and clockgen) come more than once, as identical copies, so their redefinition warnings above are harmless"
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xadc.outp) v(xadc.outn)
+save v(xadc.compclk) v(xadc.b2o) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xadc.outp) v(xadc.outn)
 tran $&tstep $&tstop uic
 wrdata codes.dat v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 
@@ -89,5 +92,34 @@ while conversion < 17
   echo "output_common_mode $&conversion = $&common_mode"
   let conversion = conversion + 1
 end
+
+* decision window (comparator clock rise to b2o fall) and comparator clock high time, least over
+* every decision of the run, the last bit's included
+let decision_window = 1
+let clock_high = 1
+let conversion = 0
+while conversion lt 17
+  let cycle = 0
+  while cycle lt 10
+    let tfall = tfirst_decision + conversion * tconversion + cycle * tclock
+    meas tran clock_rise when v(xadc.compclk)=$&half rise=1 from=$&tfall
+    meas tran b2o_fall when v(xadc.b2o)=$&half fall=1 from=$&clock_rise
+    meas tran clock_fall when v(xadc.compclk)=$&half fall=1 from=$&clock_rise
+    let window = b2o_fall - clock_rise
+    if window lt decision_window
+      let decision_window = window
+    end
+    let high = clock_fall - clock_rise
+    if high lt clock_high
+      let clock_high = high
+    end
+    let cycle = cycle + 1
+  end
+  let conversion = conversion + 1
+end
+let decision_window_ns = decision_window * 1e9
+let comparator_clock_high_ns = clock_high * 1e9
+echo "decision_window_ns = $&decision_window_ns"
+echo "comparator_clock_high_ns = $&comparator_clock_high_ns"
 .endc
 .end
