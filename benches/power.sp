@@ -9,10 +9,9 @@
 * the clock generator and comparators have no preferred state, so an operating point is not searched.
 * A 50 ns ramp stopped converter runs with "timestep too small".
 vdd vdd 0 pwl(0 0 {tclk} {vdd})
-* A corner of this source every 1/200 of the supply ramp, as in the ramp deck. Unpaced, the run
-* with the comparator clock's enable latch stopped at 81 ns with the supply at 0.53 V.
-vpace pace 0 pulse(0 1 0 {tclk/200} {tclk/200} {tclk/200} {tclk/50} 50)
-rpace pace 0 1meg
+* Unlike the other decks that ramp their supply, this one is not paced by breakpoints: paced, its
+* slow-mode run stopped on a clock-source edge at 12.36 us, while unpaced both runs have completed
+* in every sign-off so far (see the design notes).
 .include benches/periphery.inc
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/brecyl_logic.vvp"] delay=1n
 

@@ -27,11 +27,11 @@ xdb1 ph1r1 ph1a vdd vss sg13g2_dlygate4sd3_1             ; decision window, abou
 xdb2 ph1r2 ph1r1 vdd vss sg13g2_dlygate4sd3_1            ; same cell as xdb1
 xdb3 ph1r3 ph1r2 vdd vss sg13g2_dlygate4sd3_1            ; same cell as xdb1
 xdb4 ph1d ph1r3 vdd vss sg13g2_dlygate4sd3_1             ; same cell as xdb1
-* The enable is latched while the clock is high, so the clock of the last bit stays up through
-* phase 2 of cycle 10 although conv falls there, and it cannot rise while tracking.
-xcc ccr convn ccn ph1w vdd vss sg13g2_a21oi_1            ; enable latch
-xcc1 ccn ccr vdd vss sg13g2_inv_1                        ; latch feedback
-xcc2 compclk ccn vdd vss sg13g2_inv_2                    ; two comparator tails and resets
+* In cycle 10 conv falls at ph2e, so trksw holds the clock of the last bit until the input switches
+* close, which gives b10 at least the window of the other digits. trksw falls at the sampling
+* instant after ph1w has risen, so the clock cannot rise while tracking.
+xcc ccn convn trksw ph1w vdd vss sg13g2_a21o_1           ; no decision while tracking
+xcc1 compclk ccn vdd vss sg13g2_inv_2                    ; two comparator tails and resets
 
 * tracking and conversion
 * trk rises at the falling CLK of cycle 10 and the tracking latch waits for ph2e, so tracking starts in
