@@ -20,17 +20,14 @@ xo2b ph2b ph2d vdd vss sg13g2_inv_2                      ; same load as ph1b
 * The comparators latch at the end of phase 1. ph1e opens t2r first, the comparator clock rises one delay
 * cell later, and ph1 (b2o and the CMFB switches) falls four cells after that, once both comparators have
 * resolved (a 1 mV decision takes about 1 ns at slow_cold). The clock stays high through phase 2, so a
-* late decision still lands, and falls as ph1e rises.
+* late decision still lands, and falls as ph1e rises. In cycle 10 it falls with conv instead.
 xda1 ph1a ph1e vdd vss sg13g2_dlygate4sd3_1              ; t2r ahead of the comparator edge
 xta ph1w ph1e ph1a vdd vss sg13g2_or2_1                  ; rises with ph1e, falls one cell late
 xdb1 ph1r1 ph1a vdd vss sg13g2_dlygate4sd3_1             ; decision window, about 2 ns at slow_cold
 xdb2 ph1r2 ph1r1 vdd vss sg13g2_dlygate4sd3_1            ; same cell as xdb1
 xdb3 ph1r3 ph1r2 vdd vss sg13g2_dlygate4sd3_1            ; same cell as xdb1
 xdb4 ph1d ph1r3 vdd vss sg13g2_dlygate4sd3_1             ; same cell as xdb1
-* In cycle 10 conv falls at ph2e, so trksw holds the clock of the last bit until the input switches
-* close, which gives b10 at least the window of the other digits. trksw falls at the sampling
-* instant after ph1w has risen, so the clock cannot rise while tracking.
-xcc ccn convn trksw ph1w vdd vss sg13g2_a21o_1           ; no decision while tracking
+xcc ccn ph1w convn vdd vss sg13g2_or2_1                  ; no decision while tracking
 xcc1 compclk ccn vdd vss sg13g2_inv_2                    ; two comparator tails and resets
 
 * tracking and conversion

@@ -113,10 +113,11 @@ xcm1_sw2 cm1 cm1sw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
 xcm1_sw3 cm1 cm1sw vss vss sg13_lv_nmos w=7.5u l=2u ng=3
 
 * CMFB reference current, a fifth of one driver into the load-finger diode in the bias
-* Taking it from o1p and o1n rather than from a bias replica keeps any offset of o1 out of the
-* output common mode.
-xref_p  vcmref o1p vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
-xref_n  vcmref o1n vdd vdd sg13_lv_pmos w=8u l=0.5u  $ matches xref_p
+* The replica fingers sit on vcm1, where the first-stage loop holds o1. Taken from o1p and o1n,
+* the reference followed a first stage railed by the saturated residue of the conversion that
+* runs through power-up, rose to 0.86 V and wound the CMFB up for the next conversion.
+xref_p  vcmref vcm1 vdd vdd sg13_lv_pmos w=8u l=0.5u  $ one driver finger
+xref_n  vcmref vcm1 vdd vdd sg13_lv_pmos w=8u l=0.5u  $ second finger, as the two o1 sides had
 
 * first-stage outputs shorted while tracking
 * o1 sits near 0.55 V at slow_cold, where either device alone gives about 350 kohm a micron. A
