@@ -10,52 +10,36 @@ xref  iref iref vss vss sg13_lv_nmos w=5u l=4u ng=2  $ 10 uA from the pin, long 
 
 * vbp diode
 xa_n_on  vbp iref    vss vss sg13_lv_nmos w=2.5u l=4u      $ one reference finger
-xa_n_sw1 vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=4u  $ off when slow
-xa_n_sw2 vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=4u
-xa_n_sw3 vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=4u
+xa_n_sw  vbp irefsw  vss vss sg13_lv_nmos w=2.5u l=4u m=3  $ off when slow
 xa_p_on  vbp vbp   vdd vdd sg13_lv_pmos w=5u l=2u        $ diode fingers follow the branch current
-xa_p_sw1 vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xa_p_sw2 vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xa_p_sw3 vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
+xa_p_sw  vbp vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
 
 * vbn diode, a copy of the reference for the OTA mirrors
 * It is its own node so the vbn pin needs no tie to the iref pin.
 xb_p_on  vbn vbp   vdd vdd sg13_lv_pmos w=5u l=2u
-xb_p_sw1 vbn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xb_p_sw2 vbn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xb_p_sw3 vbn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
+xb_p_sw  vbn vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
 xb_n_on  vbn vbn   vss vss sg13_lv_nmos w=2.5u l=2u
-xb_n_sw1 vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xb_n_sw2 vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xb_n_sw3 vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
+xb_n_sw  vbn vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 
 * NMOS cascode gate
 xc_p_on   vbnc vbp   vdd vdd sg13_lv_pmos w=5u l=2u
-xc_p_sw1  vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xc_p_sw2  vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
-xc_p_sw3  vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u
+xc_p_sw   vbnc vbpsw vdd vdd sg13_lv_pmos w=5u l=2u m=3
 xc_diode  vbnc vbnc  vss vss sg13_lv_nmos w=3u l=2u  $ sized so the sinks keep about 0.15 V
 
 * PMOS cascode gate
 xd_n_on   vbpc vbn   vss vss sg13_lv_nmos w=2.5u l=2u
-xd_n_sw1  vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xd_n_sw2  vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xd_n_sw3  vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
+xd_n_sw   vbpc vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 xd_diode  vbpc vbpc  vdd vdd sg13_lv_pmos w=8u l=2u  $ sized so the top sources keep about 0.2 V
 
 * first-stage common-mode reference, a replica of the output drivers
 xe_n_on   vcm1x vbn   vss vss sg13_lv_nmos w=2.5u l=2u
-xe_n_sw1  vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xe_n_sw2  vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
-xe_n_sw3  vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u
+xe_n_sw   vcm1x vbnsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 xe_c      vcm1 vbnc vcm1x vss sg13_lv_nmos w=20u l=2u ng=4  $ OTA cascode copy, vcm1 sits high at fast
 xe_diode  vcm1 vcm1  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2  $ a fifth of a driver, all fingers on like the drivers
 
 * CMFB reference diode, fed by the OTA from its first-stage outputs
 xf_n_on   vcmref vcmref   vss vss sg13_lv_nmos w=2.5u l=2u        $ output-load finger
-xf_n_sw1  vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u
-xf_n_sw2  vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u
-xf_n_sw3  vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u
+xf_n_sw   vcmref vcmrefsw vss vss sg13_lv_nmos w=2.5u l=2u m=3
 
 * slow-mode finger switches
 xsw_bp_pass  vbpsw slow  vbp vdd sg13_lv_pmos w=1u l=0.13u     $ static, any Ron will do

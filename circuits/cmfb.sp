@@ -3,14 +3,14 @@
 .subckt cmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdd vss
 
 * sense caps, top plates on cmc
-xcs_p cmc outp cap_cmim w=10u l=10u  $ 150 fF, against about 4 pF of load gates on cmc
-xcs_n cmc outn cap_cmim w=10u l=10u  $ matches xcs_p
+xcs_p cmc outp cap_cmim w=8.1u l=8.1u  $ 100 fF, against about 2 pF of load gates on cmc
+xcs_n cmc outn cap_cmim w=8.1u l=8.1u  $ matches xcs_p
 
 * refresh caps
-xcr_ap top_ap bot_ap cap_cmim w=10u l=10u  $ 150 fF, each phase removes half of the CM error
-xcr_an top_an bot_an cap_cmim w=10u l=10u  $ matches xcr_ap
-xcr_bp top_bp bot_bp cap_cmim w=10u l=10u  $ matches xcr_ap
-xcr_bn top_bn bot_bn cap_cmim w=10u l=10u  $ matches xcr_ap
+xcr_ap top_ap bot_ap cap_cmim w=8.1u l=8.1u  $ 100 fF, each phase removes half of the CM error
+xcr_an top_an bot_an cap_cmim w=8.1u l=8.1u  $ matches xcr_ap
+xcr_bp top_bp bot_bp cap_cmim w=8.1u l=8.1u  $ matches xcr_ap
+xcr_bn top_bn bot_bn cap_cmim w=8.1u l=8.1u  $ matches xcr_ap
 
 * set a: refresh in ph1, across the outputs in ph2
 xn_ap_refbot bot_ap ph1 vcm vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum length, small charge injection

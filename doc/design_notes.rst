@@ -267,7 +267,9 @@ The pair went back to 32 um for the hold margin (see below), and the CI run of 2
 
 The hold margin at the fast corner (-40 C) is what blocks more gm at the slow corner (125 C). A
 tail current with a PTAT share, or cascode compensation that raises the output pole, are the
-levers left, and neither was built. The row stays open with its best figure.
+levers left, and neither was built. The lever that was missed is the output stage itself, which
+ran at half the power budget: with 200 uA a side (see "Output stage at 200 uA a side") the hold
+margin at fast rose to 75.4 degrees, and settling at slow in fast mode is 204.7 uV.
 
 Converter runs that stop at clock edges
 ---------------------------------------
@@ -480,12 +482,17 @@ Planted cascode fault
 
 The cascode-length patch (NMOS cascodes 20 um long instead of 2 um) stopped the stability bench
 at its operating-point check in the CI run of 2026-12-21, because the sinks fell into triode. A
-run without a figure is no catch, so the fault did not count. Drawn 6 um long, the cascodes gave
-53 degrees at the fast corner, but in the sign-off run on commit 8fb8461 the run at slow in slow
-mode stopped at its operating-point check, so the fault again did not count. With 4 um that run
-stopped too (output common mode 10.03 mV, first-stage common mode 45 mV off). The patch now draws them 3 um long:
-55.8 degrees at fast in fast mode, and at slow in slow mode the operating point holds (8.8 and
-25.5 mV) with 63.1 degrees (stability bench, one run each).
+run without a figure is no catch, so the fault did not count. With 6 um, and later 4 um, the run
+at slow in slow mode stopped at its operating-point check as well, so the patch drew the cascodes
+3 um long, which gave 55.8 degrees of hold margin at fast in fast mode.
+
+With the 200 uA output stage the hold margin at fast is 75.4 degrees, and no cascode length brings
+it under 60: 3 um gave 68.7, 4 um 64.0, 5 um 62.1, 6 um 62.0, 7 um 63.1, 8 um 64.6 and 10 um 67.7
+degrees, and 15 um failed the operating-point check. At 6 um the first-stage common-mode loop
+falls to 56.2 degrees in the decision window at slow in fast mode, against 70.6, while every other
+run of the stability bench keeps its operating point. The patch therefore draws the cascodes 6 um
+long and is aimed at cmfb_phase_margin. A slip that ota_phase_margin catches is the two segments
+of the nulling resistor swapped, with 16.6 degrees at fast and 19.3 at typical.
 
 CPU time of the sign-off
 ------------------------
@@ -639,3 +646,361 @@ operating point for the 64-code sweep through ``.nodeset`` lines, takes the code
 gains from one transient with the trim code switched between two conversions (code 33, the usual
 pick, rides in the typical transient), and skips the sweep on mismatch samples in slow mode, where
 no row reads it.
+
+Output stage at 200 uA a side
+-----------------------------
+
+Settling at slow missed by 639 uV in fast mode because the 100 uA output stage set the hold
+margin at fast, and with it the input-pair gm that settling at slow needs. The second stage now
+runs at 200 uA a side. The drivers are 160/0.5 um with 20 fingers (1.25 uA/um, the density of
+the vcm1 replica and of the CMFB reference finger, so vcm1 and vcmref stay where they were), and
+the NMOS loads are doubled to 40 fingers of 2.5/2 um a side. The nulling resistor follows 1/gm2:
+1.35 kohm in fast mode, with a 4 kohm segment shorted in fast mode, so that slow mode gets about
+four times as much. The tail is 110 uA in fast mode (20 uA in slow mode) and the sinks carry
+their share (75 uA a side). The ota_ac deck measures 684.8 uA in fast mode and 155.1 uA in slow
+mode at typical, against 700 and 175 uA in the plan. At the fast corner it is 769 and 180 uA,
+because the bias mirrors run 10 to 15 % high there.
+
+Every slow-mode finger group that was one instance with m=3 is now three instances, in the OTA
+and in the bias, so each finger has its own mismatch draw.
+
+The static switch that connected three quarters of the load gates to cmc (1/0.13 um) sat inside
+the output common-mode loop, in front of about 3 pF of gates. Widened to 10/0.13 um it served the
+loop, but in slow mode, where it is off, it leaked about 40 nA from cmc at fast and 125 C. The
+switched-capacitor loop cannot hold that, and the noise deck's operating-point check found the
+output common mode 33 mV off VCM. The load fingers now keep their gates on cmc in both modes, and
+the switched groups of each side reach ground through a 40/0.13 um source switch (about 5 mV at
+150 uA), so no switch touches cmc. The stability bench breaks that loop at the OTA's cmc pin, so
+its margin is taken with the source switches in place.
+
+The CMFB sense and refresh capacitors are 150 fF instead of 100 fF, against twice the load gate
+capacitance on cmc. The common-mode error at the end of amplify at slow fell from 9.98 mV to 1.5
+to 3.6 mV with them (the settling bench allows 10 mV).
+
+First-stage common-mode loop with the larger output stage
+---------------------------------------------------------
+
+With the doubled output stage the first-stage loop lost margin at both ends of the corners. At
+fast it crossed at 14.6 MHz with 57.5 degrees, limited by the PMOS diode node ``ms`` and the cm1
+diode node, which carries the gates of all the sinks. At slow the loop gain in amplify and hold
+showed two poles below 100 kHz and a zero that lifted the phase back near the crossover. In
+amplify and hold the top plates follow the output common mode through C1, and the output common
+mode follows o1 through the drivers, so the input common mode forms a second path around the
+loop. In tracking, with the top plates on VREFN, the loop has its usual single-pole shape.
+
+Attempts, stability bench at slow in fast mode unless said:
+
+#. Tail 100 uA, cm1 diode and its mirror as before: 59.2 degrees at slow_cold in hold.
+#. cm1 diode doubled (40 uA) with a four-times mirror: 64.3 at slow_cold, 59.8 at slow in hold.
+#. Tail 120 uA with 35 uA of each sink fixed from vbn, so that the loop drives fewer gates: 57.1
+   in amplify and about 32 in hold. Less loop gain made the slow corner worse.
+#. Tail 120 uA with the tail fingers 10/2 or 10/4 um: no gain at slow (59.0, worse at 4 um).
+#. 200 fF from each o1 to VDD: the crossover did not move, since the Miller capacitance
+   dominates o1.
+#. Sense tail 40 uA: 50 degrees in hold, and the slow_cold operating point failed its check.
+#. PMOS mirror (``xms``, ``xmr``, ``xmo``) 0.5 um long instead of 1 um: 65.3 at fast, 59.2 in
+   hold at slow, 70 at slow_cold.
+#. The same at 0.3 um with the cm1 diode at 12 fingers (60 uA) and a six-times mirror: 69.7 at
+   fast, 63.8 in hold at slow.
+#. The sense pair of this loop was 40/4 um a device, about 1.5 pF of gate on each o1, as much as
+   the Miller capacitor. At 20/2 um (40/2 um for the reference side) the loop has 89 degrees at
+   slow_cold, the OTA's hold margin at fast rose from 70.0 to 75.4 degrees, and each driver's
+   noise in hold fell from 108 to 100 uV. This is the design.
+
+Phase margins a turn too high
+-----------------------------
+
+The stability bench took the margin as 180 degrees plus the continuous phase at the crossover.
+When a loop's phase is already near -180 degrees at the first frequency (100 kHz), as the
+first-stage loop's is in hold at the slow corners, the continuous phase starts a turn away and
+the margin printed 410 to 430 degrees for loops with 50 to 64. The minimum over the loops hid
+such a value only while another loop printed less. The bench now takes every margin modulo 360.
+
+Loop configurations of the stability bench
+------------------------------------------
+
+The stability bench breaks each loop at the core's split pins with Tian's two injections, in
+every configuration that a conversion passes through. A bench subcircuit holds one core with its
+own bias, the input switches, the sub-ADC on the C1 bottom plates, the trim at code 32, the DC
+paths and the loop breaks, and its parameters set the switch controls and hold every conducting
+bootstrapped gate at its boosted level. The deck solves the configurations one after another,
+each with its own operating-point check, and prints the worst margin of each loop with the
+configuration it came from.
+
+=====  ====  =====================================================================  ==============================
+Index  Name  Configuration                                                          Loops
+=====  ====  =====================================================================  ==============================
+0      ap    amplify, dk = +1: C2 bottom plates on VREFP and VREFN through the DAC  differential, CMFB, first stage
+1      a0    amplify, dk = 0: C2 bottom plates on VCM through xswz                  differential, CMFB, first stage
+2      h     hold: C2 samples the outputs onto VREFN, comparator clock low          differential, CMFB, first stage
+3      w     decision window: t2r and t2tp open, b2o closed, comparators latched    differential, CMFB, first stage
+4      t     tracking: top plates on VREFN, outputs and first-stage outputs shorted CMFB, first stage
+=====  ====  =====================================================================  ==============================
+
+Amplify with dk = -1 is the mirror image of dk = +1 in a matched core. It was simulated once at
+typical in fast mode and gave the margins of dk = +1 to 0.001 degree, so it is not simulated.
+The differential and output CMFB injections share their sweeps, because in a matched core a
+differential injection leaves the common mode alone and a common-mode one the difference (the
+margins moved by under 0.11 degree). Five cores in one operating point failed at slow_cold and
+fell back to a transient operating point with the outputs 0.49 V off, which is why each
+configuration is solved alone. A run costs 29 to 76 CPU-s, about 9 s a configuration.
+
+The decision window is the worst configuration of the first-stage loop at every corner. With the
+old 100 uA output stage it gave 57.4 degrees at slow_cold in fast mode, and with the first cut of
+the 200 uA stage 50.3 at slow, so both would have missed a row that the old bench printed as met.
+C2's top plates float in the window, so the outputs carry only C2 in series with the top-plate
+parasitic. With the comparator clock low instead the loop gave 56.4 degrees, so the comparators
+are not the cause. The design above has at least 70.6 degrees there.
+
+Noise counted as the charge the islands keep
+--------------------------------------------
+
+When the top-plate switch opens, the top-plate island keeps its whole charge: C1 between the top
+plate and b1, the OTA input gate, the selected trim elements (their bridge node is a second
+island, frozen by the same edge), switch junctions and wire. The noise bench used to read the
+voltage across C1 alone. A node-voltage formula (k v(tp) - v(b1)) reads high instead, because
+above the island's RC corner the channel noise of the input pair moves the gate voltage without
+moving charge.
+
+The bench builds the core from its leaf cells with the connections of ``circuits/mdac_core.sp``,
+except that each half's top-plate reference pin (``vtop`` of the mdac cell) gets its own 0 V
+sense source. The product netlist takes none, since LVS refuses ideal elements. That pin feeds
+the reset switches of the top plate, the bridge node and the C2 top plate, so the sensed current,
+integrated on a 1 nF meter, is the charge those three islands take in tracking. The bridge island
+and C2's top plate are then taken out again from their plate voltages (the kit's MIM values at
+the operating point, the wire loads and each reset switch's drain junction and overlap). What is
+left is the top-plate island, counted whole, plus the bridge island times its weight. A change of
+``mdac_core.sp`` or of the OTA's pins must be made in the noise bench too.
+
+The weight and the referral come from the hold configuration. The bench injects a differential
+current into the top plates, then into the bridge nodes, at 1 kHz, and reads the held output.
+The top-plate transfer gives the effective C1 (721.8 fF a side at fast), the ratio of the two the
+bridge weight (0.384). Both agree with the capacitor values: the weight is the selected trim over
+the bridge island's total (135.3 / 351.4 fF), and C1 plus the weight times the bridge capacitor is
+721.6 fF. With these weights the bridge node's voltage drops out of the kept charge. C2's terms
+take the charge on its top plate from its plate voltages, in hold (what C2 keeps when t2r opens)
+and in amplify (what C2's top plate takes from the top-plate island through t2tp). The hold and
+amplify terms of the first cycle reach the input halved.
+
+The islands are reset once a conversion (2 us, 8 us in slow mode). A white current into an island,
+such as the shot noise of gate and junction leakage at 125 C, gathers charge for at most that
+long, which gives the variance that .noise gives from 1/(2 pi^2 T) up, 25.3 kHz (6.3 kHz in slow
+mode). That is the lower band edge, and 10 GHz, a decade above the fastest switch corner with its
+island, is the upper one. The OTA's flicker noise between one bin of a 4096-point record (122 Hz)
+and the lower edge is left out; a run from 122 Hz at fast put it at about 10 uV on the hold term
+and 5 uV on the total.
+
+Failures met while building the bench:
+
+* From 122 Hz the sampled and hold terms read 711 and 751 uV at fast. The largest sources were the
+  gate current noise of the input pair and the reset switches and the junction current noise of
+  the trim PMOS. These leakage currents pass through the island without staying, and below the
+  clock they integrate to charge that a real island only gathers for one conversion. Hence the
+  lower band edge above.
+* The hold term first came from the sensed pin too, but the gate leakage of C2's reset switch
+  passes through that pin, so hold takes C2's charge from its plates.
+* A 1 nS leak on the charge meters left their nodes at hundreds of volts and the tracking
+  operating point failed. A 1 uS leak (corner 160 Hz) holds them near a volt.
+* With 1 MH in the DC paths the hold transfer at 1 kHz read 698 fF instead of 722 fF, because the
+  paths carried 2 % of the injected current. They use 1e10 H.
+
+The sampled term also counts the input switch and the 500 ohm source, whose noise moves b1 while
+the top plate is held (about 10 % of the sampled term's power at fast). At fast the sampled term
+is 166.6 uV with the old OTA, against 149.7 uV in the review's count, and the island holds 217 fF
+a side besides C1 against the review's 291 fF; where the counts part was not found. Candidates
+are the input device's overlap capacitance (about 24 fF for 32 um, which cgg may leave out) and
+the Miller share that an .ac with open switches sees.
+
+Island capacitance a side, from the noise bench's hold operating point at 125 C (MIM values from
+the kit's model, the input-pair gate as the model's cgg, the switches as the junctions and
+overlaps on the island plus the gate capacitance of each selected trim switch), old OTA:
+
+=================================================  ======  ======  ======
+Part (fF)                                          fast    typ     slow
+=================================================  ======  ======  ======
+C1, 31 MIM units                                   699.9   775.5   851.0
+bridge share of effective C1                       21.7    24.2    26.6
+OTA input gate (one input device, fast mode)       99.2    96.4    93.7
+trim and bridge to quiet nodes                     61.6    67.5    73.3
+switches on the island                             23.1    23.7    24.2
+wire (30 fF in mdac.sp, 3 fF in ota.sp)            33      33      33
+all besides C1                                     217     221     224
+=================================================  ======  ======  ======
+
+The bridge island a side at fast is 351 fF (bridge capacitor 56.3, selected trim 135.3, unselected
+139.3, wire 20). In slow mode the input gate falls to 69 to 71 fF. The noise figure does not rest
+on this table, since it counts the charge through the sensed pins. The drawn core's extracted
+island is to be compared with it.
+
+Noise at the fast corner
+------------------------
+
+Counted whole, the noise misses 250 uV at the fast corner (ff, 1.32 V, 125 C): 258.2 uV in fast
+mode and 269.4 uV in slow mode, with sampled, hold and amplify terms of 167.0, 299.5 and 163.0 uV in
+fast mode. It is met at typical (238.7 and 241.4 uV) and at slow and slow_cold (219.0 and
+222.4 uV), above the 200 uV target everywhere. The hold term sets it. The OTA's noise power is
+4.44 times its input pair's in hold and 3.62 in amplify at fast in fast mode (4.7 to 5.5 with the
+old OTA), against 3 in the plan. In hold at fast each driver gives 99.8 uV, each input device
+87.3, each C2 reset switch 64.3 (an MDAC switch, not the OTA), each Miller-switch PMOS 36.0, each
+load group 33.4 to 34.8 and each sink group 31.6 uV. In slow mode at fast the sampled term rises
+from 167.0 to 184.0 uV, which was not looked into.
+
+Attempts at fast in fast mode, each measured against the 258.2 uV of the design:
+
+#. Smaller sense pair of the first-stage loop (taken): the noise ratio fell from 4.92 to 4.44,
+   because the drivers' noise reaches the output through the capacitance on o1.
+#. Sinks and the cm1 diode 4 um long: ratio 4.84, since the pair's share fell with the sinks' gm.
+#. Loads and the vcmref diode 4 um long: ratio 4.40. Longer loads need headroom that the 0.30 V
+   output does not leave at slow.
+#. Miller switch twice as wide: ratio 4.57.
+#. Miller capacitors of 1.8 pF instead of 1.5 pF: 253.4 uV, but settling at slow in fast mode went
+   from 204.7 to 882.4 uV, so it was not taken.
+
+In a Miller OTA the output stage's noise at the sampled output goes roughly as kT/C_L times
+(1 + C_o1/Cc) and (1 + gm_load/gm2), while the pair's goes as kT/(beta Cc), so neither more gm2
+nor a larger Cc lowers the ratio. The levers left are the loads' and sinks' gm against the pair,
+the capacitance on o1, and larger C1 and C2, which move the trim network. The row stays open.
+
+Last bit's comparator clock
+---------------------------
+
+The comparator clock is NOT(ph1w OR NOT conv). In cycle 10 conv falls at ph2e, when tracking
+starts, so the clock of the last decision is high for only 1.2 to 1.8 ns (the ramp deck prints
+the least clock high time over every decision of a run, which is that of b10), against 91 ns in
+cycles 1 to 9. A StrongARM that has not resolved by then is reset and leaves its SR latch on the
+previous digit, and an error in b10 is divided by 512 at the input. Two holds were built and run,
+and neither is in the circuit:
+
+#. A latch on the enable (``sg13g2_a21oi_1`` with an inverter feedback) that holds the clock
+   until ph1w rises at the start of cycle 11. The ramps at typ, fast and slow_cold in fast mode
+   gave the usual codes and clock high times of 91.0 to 91.2 ns. The extra loop stopped the
+   unpaced power deck in its supply ramp (81 ns, supply 0.53 V), and with the old OTA start-up at
+   slow_cold in fast mode missed (11.9 mV against 10).
+#. No state, NOT(ph1w OR (NOT conv AND trksw)) in an ``sg13g2_a21o_1``, which holds the clock in
+   cycle 10 until the input switches close. With the new OTA the ramps at five of the eight
+   corners and modes gave the usual codes (least step 64, largest error 1) and b10 clock high
+   times of 1.7 ns at fast, 2.6 ns at typ and 3.7 to 4.2 ns at slow and slow_cold, against
+   decision windows of 1.0 to 2.6 ns. The unpaced power deck stopped in slow mode at 0.25 us
+   (the paced one gave 0.2200 mW), start-up at slow_cold in fast mode missed with the old OTA
+   (16.2 mV), and with the replica CMFB reference below a start-up run at slow_cold stopped at
+   0.81 us in the supply ramp with "timestep too small".
+
+Each hold moved the start-up row at slow_cold by 3 to 8 mV, with 1.5 mV of margin in the old
+design, and the second one added a supply-ramp stop, so the clock stays as it was. The logic
+reads b10 from the SR latch at the rising CLK that starts cycle 11. A 1 mV last-bit input at
+slow_cold was not run, so the R32 item stays open.
+
+Single-stage delays
+-------------------
+
+The delay chains of ``sg13g2_dlygate4sd3_1`` were redesigned as single stages (one kit inverter
+into a MIM load of 63 to 390 fF, 50 fewer MOS) and kept their places at every corner in a deck of
+the clock generator and sub-ADC alone. In the converter they failed, in order:
+
+#. Long-channel inverters (L 1.1 to 2 um) into 4 to 23 fF: their gate-drain capacitance was as
+   large as the load, so the falling ph1e pushed the delay node to -0.41 V, and the typical run
+   stopped with "timestep too small" 0.2 ns after a comparator clock edge. A kit inverter into
+   100 fF or more keeps the undershoot under 10 mV.
+#. ``sg13g2_a21oi_2`` driving the comparator clock from the slow node: the edge took about 1 ns at
+   slow_cold and the converter lost its residue. An inverter pair after it restored the edge.
+#. With sharp edges the fast corner stopped at 4.273 us, within one 0.17 ns step across which
+   three nodes switched, and at slow_cold the comparator clock rose within one accepted 0.65 ns
+   step and the L comparator latched 1 for an input of -0.468 V, after which the outputs
+   saturated. The delay chains give 0.09 ns steps through the same decision and decide correctly.
+
+With ``xtrtol=7`` the truncation control of the comparator's nodes is loose. In the committed
+design the delay cells of the decision window are still switching while the comparators
+regenerate, so their fF nodes hold the step near 0.1 ns during every decision. A single stage
+ramps a MIM node linearly, which the truncation estimate lets through in long steps. Fewer
+sequential transitions therefore need the decision itself under truncation control (trtol below 7
+on the comparator, or breakpoints over each comparator edge), and either puts back much of the
+saved CPU. Neither was tried. The one fast run that completed cost 28 % less (104.6 against
+145.8 CPU-s for three conversions). The delay chains stay. Note that they give a t2r lead of
+0.34 ns at fast ahead of the comparator edge (clock generator deck only), under the 0.5 ns of the
+timing plan.
+
+Comparator trip points
+----------------------
+
+``make comparator`` on commit 22385a9 (2026-12-21, 2332 CPU-s for the four corners) gives these
+trip points, the mean of the up and down sweeps in mV of differential input, against input common
+mode, with the reference common mode at 0.55 V. Hysteresis was 0 to 2 mV. At 0.40 V (every
+corner) and 0.45 V (slow_cold) a decision did not resolve within 4 ns, so the target exits
+non-zero there by design.
+
+=============  ======  ======  ======  ======  ======  ======  ======
+Corner         0.40    0.45    0.50    0.55    0.60    0.65    0.70
+=============  ======  ======  ======  ======  ======  ======  ======
+typ H          --      211     157     119     93      73      59
+typ L          --      -213    -157    -121    -93     -74     -58
+slow H         --      195     149     119     95      77      61
+slow L         --      -197    -151    -119    -95     -77     -61
+slow_cold H    --      --      171     119     85      61      43
+slow_cold L    --      --      -173    -119    -85     -63     -43
+fast H         --      223     161     121     93      71      55
+fast L         --      -223    -161    -121    -93     -73     -55
+=============  ======  ======  ======  ======  ======  ======  ======
+
+At 0.55 V both comparators trip within 6 mV of plus or minus 125 mV at every corner. The trip
+point moves by 0.7 to 1.0 mV for each mV that the input common mode sits below the references',
+because the four-input StrongARM compares the currents of two pairs whose transconductance
+depends on their own overdrive.
+
+This explains the trip points 24 to 31 mV beyond 125 mV in the ramp at fast. When the tail
+switch turns on, the tail node falls and pulls every input gate down through the input devices'
+gate capacitance. Each signal input (a C1 bottom plate) carries one input device of each
+comparator, while each reference node carries one device and its own MOS capacitor. In a
+converter run at slow_cold the signal common mode fell by 40 to 90 mV within 0.5 ns of the clock
+edge, more than the references, and by the table a signal pair 30 to 40 mV below the references
+trips 25 to 35 mV further out. Both comparators move outward together, so this reads as a wider
+threshold pair rather than an offset, and the redundancy absorbs it, but it takes a quarter of the
+100 mV offset budget that the model may use. No plain fix was found. The candidates are a matched
+kicked capacitance on the signal nodes, a cascode or series switch between the input pairs and
+the regenerative nodes, or a comparator whose threshold is set by capacitors.
+
+Subcircuits defined twice in the logs
+-------------------------------------
+
+The netlist that signoff writes for a bench carries each cell with the cells it instantiates, with
+no merging between cells. For the ramp bench that gives the comparator twice (it is listed, and
+so is subadc, which instantiates it) and ``sg13g2_inv_1`` and ``sg13g2_nor2_1`` three times, and
+for the start-up and power decks the kit gates shared by subadc, clockgen and the deck's clock
+driver twice. The copies are identical and ngspice keeps the first, so the warnings are harmless,
+and the converter decks echo a line after them that says so. Dropping the comparator from the
+listed cells does not work: signoff then fails the run, because the schematic of subadc has no
+comparator of its own. Listing the comparator instead of subadc and including subadc in every
+deck that uses it would remove the listed parent, at the cost of touching six decks.
+
+Start-up with the larger output stage
+-------------------------------------
+
+With the 200 uA output stage the start-up row missed at slow_cold in fast mode: the output common
+mode of the first conversion after the supply ramp sat 21.6 mV from the final one (567.3 against
+545.7 mV), against 8.5 mV with the old OTA. The conversion that runs through the supply ramp
+starts from a residue out of range, which doubles every cycle until the outputs rail (cycle 7 at
+slow_cold). The first stage then rails too, and the CMFB reference, taken from o1p and o1n
+through two driver fingers, rose from 0.43 to 0.86 V with o1p near ground. The switched-capacitor
+CMFB followed it and pulled cmc up to 0.65 V, so in the next tracking phase the shorted outputs
+sat at 0.07 V, and the loop recovers from a railed output only by about 2 C_r/C_cmc a phase (a few
+per cent against the 4 pF of load gates on cmc). The next conversion started 0.4 V low and was
+still 20 to 40 mV low through most of its cycles.
+
+The reference fingers now sit on vcm1, where the first-stage loop holds o1 (3 mV off at
+slow_cold), so a railed first stage leaves the reference alone. At slow_cold in fast mode the
+first and final common modes are then 549.7 and 551.5 mV. What was tried before, in scratch
+copies of the start-up run at slow_cold in fast mode (first against final, in mV):
+
+=========================================================  ==================  =====
+Variant                                                    first, final        error
+=========================================================  ==================  =====
+design with the reference from o1                          567.3, 545.7        21.6
+the same with the b10 clock hold (a21o)                    556.7, 545.8        10.9
+and refresh capacitors of 300 fF                           528.3, 544.1        15.8
+and sense and refresh capacitors of 300 fF                 553.1, 543.6        9.5
+and sense and refresh capacitors of 200 fF                 551.5, 544.9        6.6
+and the first-stage sense pair back at 40/4 um             559.3, 545.9        13.5
+reference fingers on vcm1                                  549.7, 551.5        1.7
+=========================================================  ==================  =====
+
+The spread of the capacitor variants shows how much the first conversion after power-up depends
+on where its residue rails, so none of them was taken.

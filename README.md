@@ -9,9 +9,10 @@ by a 6-bit trim on the feedback capacitor, reached through a bridge capacitor be
 is smaller than the smallest MIM capacitor.
 
 The OTA has two stages: a PMOS-input folded cascode without gain boosters, whose common mode is
-held by a loop of its own, and a PMOS common-source output stage with an NMOS current-source load,
-Miller-compensated with 1.5 pF a side through a poly nulling resistor. The output common mode is
-held at VCM by a switched-capacitor CMFB.
+held by a loop of its own, and a PMOS common-source output stage of 200 uA a side with an NMOS
+current-source load, Miller-compensated with 1.5 pF a side through a poly nulling resistor. The
+output common mode is held at VCM by a switched-capacitor CMFB whose reference comes from replica
+fingers of the output stage.
 
 The analog circuit is hand-written SPICE on sg13_lv MOS and cap_cmim. The sequencer, the digit
 correction and the trim decoder are synthesisable SystemVerilog, which runs inside the transistor
@@ -55,9 +56,12 @@ goes into feedback and holds the sample. At the end of every phase 1 the C2 top-
 first, the comparator clock rises one delay cell later and the comparators latch on the held
 output, and four cells after that phase 1 ends, which opens C2's bottom-plate switch and the CMFB's
 phase-1 switches. After the non-overlap gap the DAC takes the latched digits for the amplify
-phase. No switch on a comparator input moves while the comparators decide. The comparator clock
-stays high through phase 2 and resets the comparators when the next phase 1 starts, while their
-SR latches keep the digit. The logic reads each digit at the rising CLK that ends its phase 2.
+phase. No switch on a comparator input moves while the comparators decide. In cycles 1 to 9 the
+comparator clock stays high through phase 2 and resets the comparators when the next phase 1
+starts, while their SR latches keep the digit. In cycle 10 it falls with conv when tracking starts
+in phase 2, 1.2 to 1.8 ns after it rose, so the last bit must resolve within that time. The logic
+reads each digit at the rising CLK that ends its phase 2, and b10 at the rising CLK that starts
+cycle 11.
 
 | Cycle | Phase 1 | Phase 2 |
 |---|---|---|
