@@ -268,8 +268,10 @@ The pair went back to 32 um for the hold margin (see below), and the CI run of 2
 The hold margin at the fast corner (-40 C) is what blocks more gm at the slow corner (125 C). A
 tail current with a PTAT share, or cascode compensation that raises the output pole, are the
 levers left, and neither was built. The lever that was missed is the output stage itself, which
-ran at half the power budget: with 200 uA a side (see "Output stage at 200 uA a side") the hold
-margin at fast rose to 75.4 degrees, and settling at slow in fast mode is 204.7 uV.
+runs at half the power budget. With 200 uA a side (see "Output stage at 200 uA a side") the hold
+margin at fast rose to 75.4 degrees and settling at slow in fast mode came to 204.7 uV, but that
+OTA misses start-up at slow_cold (see "Start-up with the larger output stage"), so it is not in
+the circuit and the row stays open.
 
 Converter runs that stop at clock edges
 ---------------------------------------
@@ -482,17 +484,21 @@ Planted cascode fault
 
 The cascode-length patch (NMOS cascodes 20 um long instead of 2 um) stopped the stability bench
 at its operating-point check in the CI run of 2026-12-21, because the sinks fell into triode. A
-run without a figure is no catch, so the fault did not count. With 6 um, and later 4 um, the run
-at slow in slow mode stopped at its operating-point check as well, so the patch drew the cascodes
-3 um long, which gave 55.8 degrees of hold margin at fast in fast mode.
+run without a figure is no catch, so the fault did not count. Drawn 6 um long, the cascodes gave
+53 degrees at the fast corner, but in the sign-off run on commit 8fb8461 the run at slow in slow
+mode stopped at its operating-point check, so the fault again did not count. With 4 um that run
+stopped too (output common mode 10.03 mV, first-stage common mode 45 mV off). The patch now draws
+them 3 um long: 55.8 degrees at fast in fast mode, and at slow in slow mode the operating point
+holds (8.8 and 25.5 mV) with 63.1 degrees (stability bench, one run each).
 
-With the 200 uA output stage the hold margin at fast is 75.4 degrees, and no cascode length brings
-it under 60: 3 um gave 68.7, 4 um 64.0, 5 um 62.1, 6 um 62.0, 7 um 63.1, 8 um 64.6 and 10 um 67.7
-degrees, and 15 um failed the operating-point check. At 6 um the first-stage common-mode loop
-falls to 56.2 degrees in the decision window at slow in fast mode, against 70.6, while every other
-run of the stability bench keeps its operating point. The patch therefore draws the cascodes 6 um
-long and is aimed at cmfb_phase_margin. A slip that ota_phase_margin catches is the two segments
-of the nulling resistor swapped, with 16.6 degrees at fast and 19.3 at typical.
+With the reworked OTA of commit c8301af (see "Output stage at 200 uA a side") the hold margin at
+fast is 75.4 degrees, and no cascode length brings it under 60: 3 um gave 68.7, 4 um 64.0, 5 um
+62.1, 6 um 62.0, 7 um 63.1, 8 um 64.6 and 10 um 67.7 degrees, and 15 um failed the
+operating-point check. At 6 um the first-stage loop falls to 56.2 degrees in the decision window
+at slow in fast mode, and all eight runs of the stability bench with every configuration kept
+their operating points, so for that OTA the patch draws 6 um and is aimed at cmfb_phase_margin.
+A slip that ota_phase_margin catches there is the two nulling-resistor segments swapped (16.6
+degrees at fast, 19.3 at typical).
 
 CPU time of the sign-off
 ------------------------
@@ -639,6 +645,15 @@ ph1e through five delay cells of four stages each). What is left to cut is
 therefore in the circuit (fewer devices or fewer sequential transitions) or in the number of
 runs, not in the simulator's options.
 
+The clean-clone CI run of 2026-12-22 on commit 650a437 took 195 CPU-minutes (1582 s of wall
+time on 8 cores, the whole CI 26 minutes). Its circuits and decks are those of b584b49, except that
+the ramp deck also measures the decision window and the noise deck builds the core from its cells.
+A ramp run took 703 to 775 ngspice CPU-s there, against 1852 to 2029 in the b584b49 run, and the
+same ramps took 755 to 813 s of wall time in single-bench runs of this session with eight runs at
+once. The cause of the factor of 2.5 against the earlier runs was not measured; the machine of a
+session can differ from that of an earlier one, so the CPU figures of different sessions are not
+compared here.
+
 What was cut earlier: the settling reference is the same phase held to 250 ns in one transient
 instead of a second run with a ten times longer phase; the start-up deck runs two conversions after
 its 1 us ramp instead of three; the trim search simulates only the codes it visits, reuses one
@@ -650,9 +665,12 @@ no row reads it.
 Output stage at 200 uA a side
 -----------------------------
 
-Settling at slow missed by 639 uV in fast mode because the 100 uA output stage set the hold
-margin at fast, and with it the input-pair gm that settling at slow needs. The second stage now
-runs at 200 uA a side. The drivers are 160/0.5 um with 20 fingers (1.25 uA/um, the density of
+Settling at slow misses by 639 uV in fast mode because the 100 uA output stage sets the hold
+margin at fast, and with it the input-pair gm that settling at slow needs. A reworked OTA, in the
+history at commit c8301af (circuits/ota.sp, cmfb.sp and bias.sp), runs its second stage at 200 uA
+a side. It meets settling at every corner and mode (204.7 uV at slow in fast mode) and holds at
+least 70.6 degrees in every loop configuration, but it misses start-up at slow_cold, so the
+circuit keeps the 100 uA stage for now. The rest of this section and the next describe it. The drivers are 160/0.5 um with 20 fingers (1.25 uA/um, the density of
 the vcm1 replica and of the CMFB reference finger, so vcm1 and vcmref stay where they were), and
 the NMOS loads are doubled to 40 fingers of 2.5/2 um a side. The nulling resistor follows 1/gm2:
 1.35 kohm in fast mode, with a 4 kohm segment shorted in fast mode, so that slow mode gets about
@@ -705,22 +723,26 @@ Attempts, stability bench at slow in fast mode unless said:
 #. The sense pair of this loop was 40/4 um a device, about 1.5 pF of gate on each o1, as much as
    the Miller capacitor. At 20/2 um (40/2 um for the reference side) the loop has 89 degrees at
    slow_cold, the OTA's hold margin at fast rose from 70.0 to 75.4 degrees, and each driver's
-   noise in hold fell from 108 to 100 uV. This is the design.
+   noise in hold fell from 108 to 100 uV. This is the reworked OTA's design.
 
 Phase margins a turn too high
 -----------------------------
 
-The stability bench took the margin as 180 degrees plus the continuous phase at the crossover.
+The stability bench takes the margin as 180 degrees plus the continuous phase at the crossover.
 When a loop's phase is already near -180 degrees at the first frequency (100 kHz), as the
-first-stage loop's is in hold at the slow corners, the continuous phase starts a turn away and
-the margin printed 410 to 430 degrees for loops with 50 to 64. The minimum over the loops hid
-such a value only while another loop printed less. The bench now takes every margin modulo 360.
+first-stage loop's is in hold at the slow corners with the reworked OTA, the continuous phase
+starts a turn away and the margin printed 410 to 430 degrees for loops with 50 to 64. The minimum
+over the loops hid such a value only while another loop printed less. The bench with every
+configuration below takes every margin modulo 360. The bench in CI keeps the old form, and on
+the circuit in CI it prints 61.0 to 98 degrees, where no wrap was seen.
 
 Loop configurations of the stability bench
 ------------------------------------------
 
-The stability bench breaks each loop at the core's split pins with Tian's two injections, in
-every configuration that a conversion passes through. A bench subcircuit holds one core with its
+A stability bench that breaks each loop at the core's split pins with Tian's two injections, in
+every configuration that a conversion passes through, is in the history at commit 6458d6b
+(benches/stability.sp). It is not the bench in CI yet, because on the circuit in CI it shows a
+loop under 60 degrees (below), and it joins CI with the reworked OTA. A bench subcircuit holds one core with its
 own bias, the input switches, the sub-ADC on the C1 bottom plates, the trim at code 32, the DC
 paths and the loop breaks, and its parameters set the switch controls and hold every conducting
 bootstrapped gate at its boosted level. The deck solves the configurations one after another,
@@ -745,12 +767,13 @@ margins moved by under 0.11 degree). Five cores in one operating point failed at
 fell back to a transient operating point with the outputs 0.49 V off, which is why each
 configuration is solved alone. A run costs 29 to 76 CPU-s, about 9 s a configuration.
 
-The decision window is the worst configuration of the first-stage loop at every corner. With the
-old 100 uA output stage it gave 57.4 degrees at slow_cold in fast mode, and with the first cut of
-the 200 uA stage 50.3 at slow, so both would have missed a row that the old bench printed as met.
+The decision window is the worst configuration of the first-stage loop at every corner. On the
+circuit in CI (100 uA output stage) it gives 57.4 degrees at slow_cold in fast mode, and with the
+first cut of the 200 uA stage it gave 50.3 at slow, so both miss a row that the three
+configurations of the CI bench print as met.
 C2's top plates float in the window, so the outputs carry only C2 in series with the top-plate
 parasitic. With the comparator clock low instead the loop gave 56.4 degrees, so the comparators
-are not the cause. The design above has at least 70.6 degrees there.
+are not the cause. The reworked OTA has at least 70.6 degrees there at every corner and mode.
 
 Noise counted as the charge the islands keep
 --------------------------------------------
@@ -806,14 +829,14 @@ Failures met while building the bench:
 
 The sampled term also counts the input switch and the 500 ohm source, whose noise moves b1 while
 the top plate is held (about 10 % of the sampled term's power at fast). At fast the sampled term
-is 166.6 uV with the old OTA, against 149.7 uV in the review's count, and the island holds 217 fF
+is 166.6 uV on the circuit in CI, against 149.7 uV in the review's count, and the island holds 217 fF
 a side besides C1 against the review's 291 fF; where the counts part was not found. Candidates
 are the input device's overlap capacitance (about 24 fF for 32 um, which cgg may leave out) and
 the Miller share that an .ac with open switches sees.
 
 Island capacitance a side, from the noise bench's hold operating point at 125 C (MIM values from
 the kit's model, the input-pair gate as the model's cgg, the switches as the junctions and
-overlaps on the island plus the gate capacitance of each selected trim switch), old OTA:
+overlaps on the island plus the gate capacitance of each selected trim switch), on the circuit in CI:
 
 =================================================  ======  ======  ======
 Part (fF)                                          fast    typ     slow
@@ -835,17 +858,23 @@ island is to be compared with it.
 Noise at the fast corner
 ------------------------
 
-Counted whole, the noise misses 250 uV at the fast corner (ff, 1.32 V, 125 C): 258.2 uV in fast
-mode and 269.4 uV in slow mode, with sampled, hold and amplify terms of 167.0, 299.5 and 163.0 uV in
-fast mode. It is met at typical (238.7 and 241.4 uV) and at slow and slow_cold (219.0 and
-222.4 uV), above the 200 uV target everywhere. The hold term sets it. The OTA's noise power is
-4.44 times its input pair's in hold and 3.62 in amplify at fast in fast mode (4.7 to 5.5 with the
-old OTA), against 3 in the plan. In hold at fast each driver gives 99.8 uV, each input device
-87.3, each C2 reset switch 64.3 (an MDAC switch, not the OTA), each Miller-switch PMOS 36.0, each
-load group 33.4 to 34.8 and each sink group 31.6 uV. In slow mode at fast the sampled term rises
-from 167.0 to 184.0 uV, which was not looked into.
+Counted whole, the noise misses 250 uV at the fast corner (ff, 1.32 V, 125 C). On the circuit in
+CI it is 266.5 uV in fast mode, with sampled, hold and amplify terms of 166.6, 315.5 and
+174.1 uV. It is met at typical (246.6 and 242.4 uV in fast and slow mode) and at slow and
+slow_cold (226.8 and 220.8 uV), above the 200 uV target everywhere. At fast in slow mode the bench
+stops at its operating-point check, because the first-stage common mode sits 32.2 mV from vcm1
+against the 30 mV that the bench allows (single-bench runs of 2026-12-22 on commit 650a437, 5 to
+19 s each). The hold term sets the figure. The OTA's noise power is 4.89 times its input pair's
+in hold and 4.19 in amplify at fast, against 3 in the plan, and the two drivers are the largest
+sources (about 10 % of the hold term's power each), then the input devices and C2's reset
+switches.
 
-Attempts at fast in fast mode, each measured against the 258.2 uV of the design:
+The reworked OTA gives 258.2 uV in fast mode and 269.4 uV in slow mode at fast, 238.7 and
+241.4 uV at typical and 219.0 and 222.4 uV at slow, with its noise power 4.44 times its pair's in
+hold and 3.62 in amplify. In hold at fast each driver gives 99.8 uV, each input device 87.3, each
+C2 reset switch 64.3 (an MDAC switch, not the OTA), each Miller-switch PMOS 36.0, each load group
+33.4 to 34.8 and each sink group 31.6 uV. In slow mode at fast its sampled term rises from 167.0
+to 184.0 uV, which was not looked into. Attempts on that OTA at fast in fast mode:
 
 #. Smaller sense pair of the first-stage loop (taken): the noise ratio fell from 4.92 to 4.44,
    because the drivers' noise reaches the output through the capacitance on o1.
@@ -865,28 +894,31 @@ Last bit's comparator clock
 ---------------------------
 
 The comparator clock is NOT(ph1w OR NOT conv). In cycle 10 conv falls at ph2e, when tracking
-starts, so the clock of the last decision is high for only 1.2 to 1.8 ns (the ramp deck prints
-the least clock high time over every decision of a run, which is that of b10), against 91 ns in
-cycles 1 to 9. A StrongARM that has not resolved by then is reset and leaves its SR latch on the
+starts, so the clock of the last decision is high for only 1.2 ns at fast, 1.8 ns at typ,
+2.4 ns at slow_cold and 2.9 ns at slow (the ramp deck prints the least clock high time over every
+decision of a run, which is that of b10), against 91 ns in cycles 1 to 9. The least decision
+window, from the comparator clock's rise to the fall of b2o, is 1.07 ns at fast, 1.6 ns at typ,
+2.1 ns at slow_cold and 2.5 ns at slow (ramp runs of 2026-12-22 with this clock generator). A StrongARM that has not resolved by then is reset and leaves its SR latch on the
 previous digit, and an error in b10 is divided by 512 at the input. Two holds were built and run,
 and neither is in the circuit:
 
 #. A latch on the enable (``sg13g2_a21oi_1`` with an inverter feedback) that holds the clock
    until ph1w rises at the start of cycle 11. The ramps at typ, fast and slow_cold in fast mode
    gave the usual codes and clock high times of 91.0 to 91.2 ns. The extra loop stopped the
-   unpaced power deck in its supply ramp (81 ns, supply 0.53 V), and with the old OTA start-up at
+   unpaced power deck in its supply ramp (81 ns, supply 0.53 V), and with the OTA in CI start-up at
    slow_cold in fast mode missed (11.9 mV against 10).
 #. No state, NOT(ph1w OR (NOT conv AND trksw)) in an ``sg13g2_a21o_1``, which holds the clock in
-   cycle 10 until the input switches close. With the new OTA the ramps at five of the eight
+   cycle 10 until the input switches close. With the reworked OTA the ramps at five of the eight
    corners and modes gave the usual codes (least step 64, largest error 1) and b10 clock high
    times of 1.7 ns at fast, 2.6 ns at typ and 3.7 to 4.2 ns at slow and slow_cold, against
    decision windows of 1.0 to 2.6 ns. The unpaced power deck stopped in slow mode at 0.25 us
-   (the paced one gave 0.2200 mW), start-up at slow_cold in fast mode missed with the old OTA
-   (16.2 mV), and with the replica CMFB reference below a start-up run at slow_cold stopped at
-   0.81 us in the supply ramp with "timestep too small".
+   (the paced one gave 0.2200 mW), start-up at slow_cold in fast mode missed with the OTA in CI
+   (16.2 mV), and with the reworked OTA and a replica CMFB reference (see "Start-up with the
+   larger output stage") a start-up run at slow_cold stopped at 0.81 us in the supply ramp with
+   "timestep too small".
 
-Each hold moved the start-up row at slow_cold by 3 to 8 mV, with 1.5 mV of margin in the old
-design, and the second one added a supply-ramp stop, so the clock stays as it was. The logic
+Each hold moved the start-up row at slow_cold by 3 to 8 mV, with 1.5 mV of margin in the circuit
+in CI, and the second one added a supply-ramp stop, so the clock stays as it was. The logic
 reads b10 from the SR latch at the rising CLK that starts cycle 11. A 1 mV last-bit input at
 slow_cold was not run, so the R32 item stays open.
 
@@ -974,33 +1006,44 @@ deck that uses it would remove the listed parent, at the cost of touching six de
 Start-up with the larger output stage
 -------------------------------------
 
-With the 200 uA output stage the start-up row missed at slow_cold in fast mode: the output common
-mode of the first conversion after the supply ramp sat 21.6 mV from the final one (567.3 against
-545.7 mV), against 8.5 mV with the old OTA. The conversion that runs through the supply ramp
-starts from a residue out of range, which doubles every cycle until the outputs rail (cycle 7 at
-slow_cold). The first stage then rails too, and the CMFB reference, taken from o1p and o1n
+With the reworked OTA the start-up row misses at slow_cold in fast mode: the output common mode of
+the first conversion after the supply ramp sits 21.6 mV from the final one (567.3 against
+545.7 mV), against 8.5 mV with the circuit in CI. The conversion that runs through the supply
+ramp starts from a residue out of range, which doubles every cycle until the outputs rail (cycle
+7 at slow_cold). The first stage then rails too, and the CMFB reference, taken from o1p and o1n
 through two driver fingers, rose from 0.43 to 0.86 V with o1p near ground. The switched-capacitor
 CMFB followed it and pulled cmc up to 0.65 V, so in the next tracking phase the shorted outputs
-sat at 0.07 V, and the loop recovers from a railed output only by about 2 C_r/C_cmc a phase (a few
-per cent against the 4 pF of load gates on cmc). The next conversion started 0.4 V low and was
-still 20 to 40 mV low through most of its cycles.
+sat at 0.07 V. From a railed output the loop recovers only by about 2 C_r/C_cmc a phase, a few
+per cent against the 4 pF of load gates on cmc. The next conversion started 0.4 V low and was
+still 20 to 40 mV low through most of its cycles. The start-up runs at the other corners and modes
+settled within 1 mV.
 
-The reference fingers now sit on vcm1, where the first-stage loop holds o1 (3 mV off at
-slow_cold), so a railed first stage leaves the reference alone. At slow_cold in fast mode the
-first and final common modes are then 549.7 and 551.5 mV. What was tried before, in scratch
-copies of the start-up run at slow_cold in fast mode (first against final, in mV):
+Variants, in scratch copies of the start-up run at slow_cold in fast mode (first against final
+common mode in mV):
 
-=========================================================  ==================  =====
-Variant                                                    first, final        error
-=========================================================  ==================  =====
-design with the reference from o1                          567.3, 545.7        21.6
-the same with the b10 clock hold (a21o)                    556.7, 545.8        10.9
-and refresh capacitors of 300 fF                           528.3, 544.1        15.8
-and sense and refresh capacitors of 300 fF                 553.1, 543.6        9.5
-and sense and refresh capacitors of 200 fF                 551.5, 544.9        6.6
-and the first-stage sense pair back at 40/4 um             559.3, 545.9        13.5
-reference fingers on vcm1                                  549.7, 551.5        1.7
-=========================================================  ==================  =====
+==============================================================  ==============  =====
+Variant of the reworked OTA                                     first, final    error
+==============================================================  ==============  =====
+as committed in c8301af                                         567.3, 545.7    21.6
+sense and refresh capacitors of 200 fF                          559.5, 538.7    20.8
+sense and refresh capacitors of 300 fF                          552.4, 543.5    8.9
+refresh capacitors of 200 fF                                    562.1, 541.2    20.9
+first-stage sense pair back at 40/4 um (with the b10 hold)      559.3, 545.9    13.5
+NMOS clamps from VDD, gate on vbnc, holding o1 above 0.25 V     557.6, 545.7    11.8
+b10 clock hold (a21o)                                           556.7, 545.8    10.9
+b10 clock hold with sense and refresh capacitors of 300 fF      553.1, 543.6    9.5
+b10 clock hold with refresh capacitors of 300 fF                528.3, 544.1    15.8
+reference fingers on vcm1                                       549.7, 551.5    1.7
+==============================================================  ==============  =====
 
 The spread of the capacitor variants shows how much the first conversion after power-up depends
-on where its residue rails, so none of them was taken.
+on where its residue rails, so none was taken. Reference fingers on vcm1 cure the start-up,
+since a railed first stage then leaves the reference alone, but they let the first stage's own
+common-mode error into the output common mode: in the static decks the output common mode sat
+13.9 mV (stability, slow_cold) and 25 mV (noise, fast) from VCM, and the ramp's output common mode
+at the first decision was up to 21.8 mV off (slow_cold in slow mode), against the 10 mV that
+those benches allow, because the first stage sits 10 to 24 mV from vcm1 in those operating points.
+The reference from o1 cancels that error, which is why it was chosen. A fix needs either a
+first-stage loop accurate enough for a replica reference, or a CMFB that is reset during tracking
+(outputs on VCM and cmc on vcmref), and neither was built, so the reworked OTA stays out of the
+circuit.

@@ -9,10 +9,9 @@ by a 6-bit trim on the feedback capacitor, reached through a bridge capacitor be
 is smaller than the smallest MIM capacitor.
 
 The OTA has two stages: a PMOS-input folded cascode without gain boosters, whose common mode is
-held by a loop of its own, and a PMOS common-source output stage of 200 uA a side with an NMOS
-current-source load, Miller-compensated with 1.5 pF a side through a poly nulling resistor. The
-output common mode is held at VCM by a switched-capacitor CMFB whose reference comes from replica
-fingers of the output stage.
+held by a loop of its own, and a PMOS common-source output stage with an NMOS current-source load,
+Miller-compensated with 1.5 pF a side through a poly nulling resistor. The output common mode is
+held at VCM by a switched-capacitor CMFB.
 
 The analog circuit is hand-written SPICE on sg13_lv MOS and cap_cmim. The sequencer, the digit
 correction and the trim decoder are synthesisable SystemVerilog, which runs inside the transistor
@@ -59,7 +58,8 @@ phase-1 switches. After the non-overlap gap the DAC takes the latched digits for
 phase. No switch on a comparator input moves while the comparators decide. In cycles 1 to 9 the
 comparator clock stays high through phase 2 and resets the comparators when the next phase 1
 starts, while their SR latches keep the digit. In cycle 10 it falls with conv when tracking starts
-in phase 2, 1.2 to 1.8 ns after it rose, so the last bit must resolve within that time. The logic
+in phase 2, 1.2 ns (fast) to 2.9 ns (slow) after it rose, so the last bit must resolve within that
+time. The logic
 reads each digit at the rising CLK that ends its phase 2, and b10 at the rising CLK that starts
 cycle 11.
 
@@ -75,11 +75,11 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), in the clean-clone CI run of
-2026-12-21 on commit b584b49, whose circuits, benches and scripts are the ones here. That run
-ended with SIGNOFF OPEN and exit status 0: every failing row is listed in `signoff/pending`.
+2026-12-22 on commit 650a437, whose circuits, benches and scripts are the ones here. That run
+ended with SIGNOFF OPEN and exit status 0, and every failing row is listed in `signoff/pending`.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
-where a row asks for them. Open rows are listed in `signoff/pending`.
+where a row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -92,11 +92,11 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 | trim_span | at least 1.5 % | 1.5027 % | fast, fast mode | met |
 | trim_step | at most 0.05 % | 0.04902 % | slow, slow mode | met |
 | trim_step_mismatch | at most 0.05 % | 0.04932 % | typ sample 4 | met |
-| settling | at most 244 uV | 639 uV | slow, fast mode | open (168 uV at slow_cold) |
-| ota_phase_margin | at least 60 deg | 61.0 deg | fast, fast mode | met |
-| cmfb_phase_margin | at least 60 deg | 61.0 deg | slow_cold, fast mode | met |
+| settling | at most 244 uV | 639.2 uV | slow, fast mode | open (168.5 uV at slow_cold) |
+| ota_phase_margin | at least 60 deg | 61.05 deg | fast, fast mode | met |
+| cmfb_phase_margin | at least 60 deg | 61.00 deg | slow_cold, fast mode | met |
 | startup | at most 1 conversion | 1 on all eight runs | every corner | met |
-| noise (estimate from .noise, 125 C) | at most 250 uV | 237 uV | fast, fast mode | met |
+| noise (estimate from .noise, 125 C, charge kept on the islands) | at most 250 uV | 266.5 uV | fast, fast mode | open (no figure at fast in slow mode) |
 | power_fast | at most 1.2 mW | 0.5969 mW | typ | met |
 | power_slow | at most 0.4 mW | 0.1425 mW (stretch 0.25 mW met) | typ | met |
 | model_agreement, sndr, offset_sndr_loss, sfdr | | | | model not built |
@@ -105,27 +105,20 @@ where a row asks for them. Open rows are listed in `signoff/pending`.
 All eight ramp runs converted the 16 levels; at typical in fast mode to 31, 95, 159, 224, 288,
 352, 416, 480, 544, 608, 672, 736, 800, 865, 929 and 993, against 32 + 64 j, and at every corner
 and mode within 1 code of 32 + 64 j, with the output common mode within 9.11 mV of VCM at the end
-of every first phase 1. The trim search picks code 33 at 27 C typical, and code 32 on two of the
-mismatch samples. The planted cascode fault was caught (hold margin 55.8 degrees at fast in fast
-mode).
+of every first phase 1. The least decision window (comparator clock rise to b2o fall) was 1.07 ns
+at fast and 2.1 ns at slow_cold, and the last bit's comparator clock was high for 1.2 ns at fast
+and 2.4 ns at slow_cold. The trim search picks code 33 at 27 C typical. The noise row now counts
+the charge that the sampling islands keep (246.6 uV at typical, 226.8 uV at slow and slow_cold),
+and at fast in slow mode its bench stops at its operating-point check, with the first stage's
+common mode 32.2 mV from its reference. The planted cascode fault was caught (hold margin
+55.81 degrees at fast in fast mode).
 
-Converter transients used to stop now and then with "timestep too small, cause unrecorded". The
-stops in the supply ramps went when the decks kept the time step short while the clock
-generator's two-phase loop resolves near 0.5 V of supply (a source whose corners fall every 1/200
-of the ramp; the power deck keeps its unpaced ramp, with which it has always completed). The later
-stops all lay exactly on a corner of the clock source, reached by a step as long as the print
-step; a source whose corners fall 1.0 to 0.7 ns before every clock edge now keeps that step under
-0.7 ns, and with it every ramp, start-up and power run completed, slow_cold in slow mode (which
-stopped at 77.09 us) among them. The design notes give the analysis and the attempts.
+A reworked OTA with a 200 uA output stage meets settling at every corner (204.7 uV at slow) and
+holds 70.6 degrees in every loop configuration, but misses start-up at slow_cold, so it is not in
+the circuit yet. The design notes describe it and the open items list it.
 
-The sign-off took 503 CPU-minutes (4000 s on 8 cores) in that CI run, and 413 (3334 s) in a
-second clean-clone CI run on commit 11d0815, whose decks are the same and whose figures and codes
-came out identical; the budget is 300 (642 in the CI run of commit 013043b). The converter decks now run at a truncation tolerance of
-7 with a seventh of the charge tolerance, so that the fF nodes keep their control, and at a print
-step of a fiftieth of a clock; a ramp run took about 34.5 CPU-minutes under load instead of 46.5,
-and a start-up run 4.1 instead of 6.3. The sign-off is still over its budget: the ramp's eight
-runs took 276 CPU-minutes and the residue-gain bench 134. The design notes have each bench's share
-and the attempts.
+The CI run took 26 minutes of wall time (1582 s) and 195 CPU-minutes on 8 cores. A ramp run took
+703 to 775 ngspice CPU-seconds.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
@@ -146,7 +139,7 @@ step and the largest error from the ideal code 32 + 64 j:
 
     make ramp
 
-It takes about RAMP_CPU CPU-minutes. The bench's run folder is
+It takes about 13 CPU-minutes. The bench's run folder is
 `build/signoff/brecyl.sim.ramp/spec/ramp/typ_slow_0.0/`, with the codes in `codes.txt`.
 `signoff sim` judges every row that the ramp bench feeds, and model_agreement has no figure
 until the real-number model exists. `make ramp` therefore takes its exit status from signoff's
@@ -165,11 +158,13 @@ fast and hot at low supply, MOS against passive corners), outside CI:
 
 The table goes to `build/crossings/table.txt`; the recorded one is in `doc/crossings.rst`.
 `make comparator` runs the comparators' trip points against input common mode at every corner
-(about 30 CPU-minutes a corner).
+(about 10 CPU-minutes a corner). It exits non-zero, because at 0.40 V of input common mode (and
+0.45 V at slow_cold) a decision does not resolve within the deck's 4 ns; the design notes have the
+table.
 
 `bash .ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on
-every configuration in `signoff/`, and prints the wall and CPU time of each sign-off run. A whole
-.ci/run must stay under 80 minutes of wall time on an 8-core machine.
+every configuration in `signoff/`, and prints the wall and CPU time of each sign-off run and of
+the whole run, which must stay under 80 minutes of wall time on an 8-core machine.
 
 ## Layout of the repository
 
