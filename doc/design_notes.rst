@@ -670,9 +670,10 @@ margin at fast, and with it the input-pair gm that settling at slow needs. A rew
 history at commit c8301af (circuits/ota.sp, cmfb.sp and bias.sp), runs its second stage at 200 uA
 a side. It meets settling at every corner and mode (204.7 uV at slow in fast mode) and holds at
 least 70.6 degrees in every loop configuration, but it misses start-up at slow_cold, so the
-circuit keeps the 100 uA stage for now. The rest of this section and the next describe it. The drivers are 160/0.5 um with 20 fingers (1.25 uA/um, the density of
-the vcm1 replica and of the CMFB reference finger, so vcm1 and vcmref stay where they were), and
-the NMOS loads are doubled to 40 fingers of 2.5/2 um a side. The nulling resistor follows 1/gm2:
+circuit keeps the 100 uA stage for now. The rest of this section and the next describe it.
+
+The drivers are 160/0.5 um with 20 fingers (1.25 uA/um, the density of the vcm1 replica and of
+the CMFB reference finger, so vcm1 and vcmref stay where they were), and the NMOS loads are doubled to 40 fingers of 2.5/2 um a side. The nulling resistor follows 1/gm2:
 1.35 kohm in fast mode, with a 4 kohm segment shorted in fast mode, so that slow mode gets about
 four times as much. The tail is 110 uA in fast mode (20 uA in slow mode) and the sinks carry
 their share (75 uA a side). The ota_ac deck measures 684.8 uA in fast mode and 155.1 uA in slow
@@ -742,22 +743,23 @@ Loop configurations of the stability bench
 A stability bench that breaks each loop at the core's split pins with Tian's two injections, in
 every configuration that a conversion passes through, is in the history at commit 6458d6b
 (benches/stability.sp). It is not the bench in CI yet, because on the circuit in CI it shows a
-loop under 60 degrees (below), and it joins CI with the reworked OTA. A bench subcircuit holds one core with its
-own bias, the input switches, the sub-ADC on the C1 bottom plates, the trim at code 32, the DC
+loop under 60 degrees (below), and it joins CI with the reworked OTA.
+
+A bench subcircuit holds one core with its own bias, the input switches, the sub-ADC on the C1 bottom plates, the trim at code 32, the DC
 paths and the loop breaks, and its parameters set the switch controls and hold every conducting
 bootstrapped gate at its boosted level. The deck solves the configurations one after another,
 each with its own operating-point check, and prints the worst margin of each loop with the
 configuration it came from.
 
-=====  ====  =====================================================================  ==============================
-Index  Name  Configuration                                                          Loops
-=====  ====  =====================================================================  ==============================
-0      ap    amplify, dk = +1: C2 bottom plates on VREFP and VREFN through the DAC  differential, CMFB, first stage
-1      a0    amplify, dk = 0: C2 bottom plates on VCM through xswz                  differential, CMFB, first stage
-2      h     hold: C2 samples the outputs onto VREFN, comparator clock low          differential, CMFB, first stage
-3      w     decision window: t2r and t2tp open, b2o closed, comparators latched    differential, CMFB, first stage
-4      t     tracking: top plates on VREFN, outputs and first-stage outputs shorted CMFB, first stage
-=====  ====  =====================================================================  ==============================
+=====  ====  ======================================================================  ===============================
+Index  Name  Configuration                                                           Loops
+=====  ====  ======================================================================  ===============================
+0      ap    amplify, dk = +1: C2 bottom plates on VREFP and VREFN through the DAC   differential, CMFB, first stage
+1      a0    amplify, dk = 0: C2 bottom plates on VCM through xswz                   differential, CMFB, first stage
+2      h     hold: C2 samples the outputs onto VREFN, comparator clock low           differential, CMFB, first stage
+3      w     decision window: t2r and t2tp open, b2o closed, comparators latched     differential, CMFB, first stage
+4      t     tracking: top plates on VREFN, outputs and first-stage outputs shorted  CMFB, first stage
+=====  ====  ======================================================================  ===============================
 
 Amplify with dk = -1 is the mirror image of dk = +1 in a matched core. It was simulated once at
 typical in fast mode and gave the margins of dk = +1 to 0.001 degree, so it is not simulated.
@@ -770,8 +772,7 @@ configuration is solved alone. A run costs 29 to 76 CPU-s, about 9 s a configura
 The decision window is the worst configuration of the first-stage loop at every corner. On the
 circuit in CI (100 uA output stage) it gives 57.4 degrees at slow_cold in fast mode, and with the
 first cut of the 200 uA stage it gave 50.3 at slow, so both miss a row that the three
-configurations of the CI bench print as met.
-C2's top plates float in the window, so the outputs carry only C2 in series with the top-plate
+configurations of the CI bench print as met. C2's top plates float in the window, so the outputs carry only C2 in series with the top-plate
 parasitic. With the comparator clock low instead the loop gave 56.4 degrees, so the comparators
 are not the cause. The reworked OTA has at least 70.6 degrees there at every corner and mode.
 
