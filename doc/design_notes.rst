@@ -1048,3 +1048,10 @@ The reference from o1 cancels that error, which is why it was chosen. A fix need
 first-stage loop accurate enough for a replica reference, or a CMFB that is reset during tracking
 (outputs on VCM and cmc on vcmref), and neither was built, so the reworked OTA stays out of the
 circuit.
+
+The reset was tried once, in a scratch copy of the start-up run at slow_cold in fast mode with the
+reworked OTA: two more bootstrapped switches tie outp and outn to VCM on trksw, and a transmission
+gate (2/0.13 and 4/0.13 um) ties cmc to vcmref on trksw. The first and final common modes were
+539.2 and 544.8 mV (5.5 mV). With the outputs tied and cmc left alone, the final common mode sat
+22 mV low, because the sense capacitors then hold a wrong charge. Nothing else was run with the
+reset, so its effect on settling, the loops, noise and the ramp is not known.
