@@ -10,6 +10,7 @@
 * unrecorded"); with chgtol 1e-13 and trtol 1 the same. The design notes give the CPU saved.
 .control
 set xtrtol=7
+echo "note: signoff writes every cell with the cells it instantiates, so a subcircuit that two written cells use (kit gates shared by subadc and clockgen or by the deck, and comparator where it is listed beside subadc) comes more than once as an identical copy, and the redefinition warnings above are harmless"
 .endc
 * A 10 Gohm shunt on every node. Over five supply ramps with shifted print steps it stopped none
 * and 1 Tohm stopped two. By estimate it takes about 40 uV from a top plate in a conversion.

@@ -31,7 +31,6 @@ rinn inn_src inn 500
 
 .control
 set num_threads=1
-echo "note: signoff writes every cell with the cells it instantiates, so a subcircuit that two written cells use (kit gates shared by subadc and clockgen or by the deck, and comparator where it is listed beside subadc) comes more than once as an identical copy, and the redefinition warnings above are harmless"
 save i(vdd)
 tran $&tstep $&tstop uic
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop

@@ -75,7 +75,6 @@ cpadinn inn 0 1p
 
 .control
 set num_threads=1
-echo "note: signoff writes every cell with the cells it instantiates, so a subcircuit that two written cells use (kit gates shared by subadc and clockgen or by the deck, and comparator where it is listed beside subadc) comes more than once as an identical copy, and the redefinition warnings above are harmless"
 set wr_singlescale
 set wr_vecnames
 save v(xadc.compclk) v(xadc.b2o) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xadc.outp) v(xadc.outn)
