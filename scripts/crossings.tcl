@@ -32,10 +32,11 @@ set benches {
 
 set cells {bias bootstrap_switch ota cmfb mdac comparator subadc clockgen}
 
-proc crossing_header {name conditions deck_temp} {
+proc crossing_header {name conditions temp} {
     set models [file join [spice::env PDK_ROOT] ihp-sg13g2 libs.tech ngspice models]
-    # dict with sets temp too, so the deck's own temperature keeps another name
-    dict with conditions {}
+    foreach key {mos res cap vdd} {
+        set $key [dict get $conditions $key]
+    }
     set lines [list "* crossing $name"]
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$mos"
     lappend lines ".lib [file join $models cornerMOShv.lib] mos_$mos"
@@ -43,7 +44,7 @@ proc crossing_header {name conditions deck_temp} {
     lappend lines ".lib [file join $models cornerCAP.lib] cap_$cap"
     lappend lines ".lib [file join $models cornerHBT.lib] hbt_typ"
     lappend lines ".lib [file join $models cornerDIO.lib] dio_tt"
-    lappend lines ".option seed=1" ".temp $deck_temp" ".param vdd=$vdd" ".param slow=0"
+    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd" ".param slow=0"
     return [join $lines \n]
 }
 
