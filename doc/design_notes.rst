@@ -920,8 +920,12 @@ and neither is in the circuit:
 
 Each hold moved the start-up row at slow_cold by 3 to 8 mV, with 1.5 mV of margin in the circuit
 in CI, and the second one added a supply-ramp stop, so the clock stays as it was. The logic
-reads b10 from the SR latch at the rising CLK that starts cycle 11. A 1 mV last-bit input at
-slow_cold was not run, so the R32 item stays open.
+reads b10 from the SR latch at the rising CLK that starts cycle 11. In the clean-clone CI run of
+2026-12-22 on commit 650a437 (schematic) the last bit's clock was high at least as long as the
+least decision window of the other digits in all eight ramp runs: 1.2 against 1.07 ns at fast,
+1.8 against 1.61 ns at typ, 2.4 against 2.1 ns at slow_cold and 2.9 against 2.5 ns at slow. A
+decision of cycles 1 to 9 that is still open when b2o opens is taken on a moving input, so b10
+has no less time than the others. A 1 mV last-bit input at slow_cold was not run.
 
 Single-stage delays
 -------------------

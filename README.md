@@ -115,7 +115,7 @@ common mode 32.2 mV from its reference. The planted cascode fault was caught (ho
 
 A reworked OTA with a 200 uA output stage meets settling at every corner (204.7 uV at slow) and
 holds 70.6 degrees in every loop configuration, but misses start-up at slow_cold, so it is not in
-the circuit yet. The design notes describe it and the open items list it.
+the circuit yet. The design notes describe it, and the settling line of the open items names it.
 
 The CI run took 26 minutes of wall time (1582 s) and 195 CPU-minutes on 8 cores. A ramp run took
 703 to 775 ngspice CPU-seconds.
