@@ -113,9 +113,10 @@ and at fast in slow mode its bench stops at its operating-point check, with the 
 common mode 32.2 mV from its reference. The planted cascode fault was caught (hold margin
 55.81 degrees at fast in fast mode).
 
-A reworked OTA with a 200 uA output stage meets settling at every corner (204.7 uV at slow) and
-holds 70.6 degrees in every loop configuration, but misses start-up at slow_cold, so it is not in
-the circuit yet. The design notes describe it, and the settling line of the open items names it.
+A reworked OTA with a 200 uA output stage (commit c8301af) meets settling at every corner
+(204.7 uV at slow) and holds 70.6 degrees in every loop configuration, but misses start-up at
+slow_cold (21.6 mV against 10), so it is not in the circuit yet. These figures are from the
+schematic, in single-bench runs of 2026-12-22 on that commit's circuit. The design notes describe it, and the settling line of the open items names it.
 
 The CI run took 26 minutes of wall time (1582 s) and 195 CPU-minutes on 8 cores. A ramp run took
 703 to 775 ngspice CPU-seconds.
