@@ -652,7 +652,10 @@ A ramp run took 703 to 775 ngspice CPU-s there, against 1852 to 2029 in the b584
 same ramps took 755 to 813 s of wall time in single-bench runs of this session with eight runs at
 once. The cause of the factor of 2.5 against the earlier runs was not measured; the machine of a
 session can differ from that of an earlier one, so the CPU figures of different sessions are not
-compared here.
+compared here. A second clean-clone CI run, on commit 99c8f6b with the same circuits and decks
+(the log note on repeated subcircuits moved into the periphery include), took 262 CPU-minutes
+(2111 s of wall time, the whole CI 35 minutes) with identical figures, and its ramp runs took 931
+to 1039 ngspice CPU-s, so the same decks moved by a third between two runs on this machine.
 
 What was cut earlier: the settling reference is the same phase held to 250 ns in one transient
 instead of a second run with a ten times longer phase; the start-up deck runs two conversions after

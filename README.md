@@ -75,7 +75,8 @@ DOUT and VALID are presented during cycle 11, one frame after the sampling insta
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), in the clean-clone CI run of
-2026-12-22 on commit 650a437, whose circuits, benches and scripts are the ones here. That run
+2026-12-22 on commit 99c8f6b, whose circuits, benches and scripts are the ones here. An earlier
+clean-clone CI run the same day on commit 650a437 gave the same figures. That run
 ended with SIGNOFF OPEN and exit status 0, and every failing row is listed in `signoff/pending`.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), each in both modes, with six fixed-seed mismatch samples
@@ -118,8 +119,9 @@ A reworked OTA with a 200 uA output stage (commit c8301af) meets settling at eve
 slow_cold (21.6 mV against 10), so it is not in the circuit yet. These figures are from the
 schematic, in single-bench runs of 2026-12-22 on that commit's circuit. The design notes describe it, and the settling line of the open items names it.
 
-The CI run took 26 minutes of wall time (1582 s) and 195 CPU-minutes on 8 cores. A ramp run took
-703 to 775 ngspice CPU-seconds.
+The CI run on 99c8f6b took 35 minutes of wall time (2111 s) and 262 CPU-minutes on 8 cores, and a
+ramp run took 931 to 1039 ngspice CPU-seconds there. The run on 650a437 took 26 minutes and
+195 CPU-minutes, with ramp runs of 703 to 775 CPU-seconds.
 
 The OTA has 57 MOS instance lines, the CMFB 32, the bias 29, each capacitor half 132 (with its
 126 trim switches), each of the nine bootstrapped switches 11, each comparator 13 and the
