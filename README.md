@@ -95,7 +95,7 @@ where a row asks for them.
 | trim_step_mismatch | at most 0.05 % | 0.04932 % | typ sample 4 | met |
 | settling | at most 244 uV | 639.2 uV | slow, fast mode | open (168.5 uV at slow_cold) |
 | ota_phase_margin | at least 60 deg | 61.05 deg | fast, fast mode | met |
-| cmfb_phase_margin | at least 60 deg | 61.00 deg | slow_cold, fast mode | met |
+| cmfb_phase_margin | at least 60 deg | 57.4 deg (first-stage common-mode loop, decision window, outside CI) | slow_cold, fast mode | open (61.00 deg in the CI configurations) |
 | startup | at most 1 conversion | 1 on all eight runs | every corner | met |
 | noise (estimate from .noise, 125 C, charge kept on the islands) | at most 250 uV | 266.5 uV | fast, fast mode | open (no figure at fast in slow mode) |
 | power_fast | at most 1.2 mW | 0.5969 mW | typ | met |
@@ -114,9 +114,15 @@ and at fast in slow mode its bench stops at its operating-point check, with the 
 common mode 32.2 mV from its reference. The planted cascode fault was caught (hold margin
 55.81 degrees at fast in fast mode).
 
+The worst cmfb_phase_margin figure is not from CI. It comes from the stability bench with every
+configuration of a conversion (commit 6458d6b), in a single-bench run of 2026-12-22 on the
+schematic of the circuit here. The CI stability bench solves only amplify, hold and track. The
+open items list the miss as `stability_decision_window`.
+
 A reworked OTA with a 200 uA output stage (commit c8301af) meets settling at every corner
-(204.7 uV at slow) and holds 70.6 degrees in every loop configuration, but misses start-up at
-slow_cold (21.6 mV against 10), so it is not in the circuit yet. These figures are from the
+(204.7 uV at slow) and holds 70.6 degrees in every loop configuration, the decision window
+included, where the circuit here misses cmfb_phase_margin. It misses start-up at slow_cold
+(21.6 mV against 10), so it is not in the circuit yet. These figures are from the
 schematic, in single-bench runs of 2026-12-22 on that commit's circuit. The design notes describe it, and the settling line of the open items names it.
 
 The CI run on 99c8f6b took 35 minutes of wall time (2111 s) and 262 CPU-minutes on 8 cores, and a
